@@ -14,7 +14,28 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below is from the schematic at tt (1.8 V, 27 C), from `signoff sim signoff/channel.toml BENCH --corner tt` with the bench of the last column, run on 2026-12-20 on the design of this README's commit. Calibration figures span the bench's 20 mismatch samples. The figures at ss_cold and ff_hot are printed by `make test`.
+
+| quantity | limit | at tt | bench |
+|---|---|---|---|
+| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 126 and 141 e- rms | noise |
+| gain at s | | 10.63 uV/e- | pulse |
+| peaking time, 18,000 e- | 240 to 400 ns | 315 ns | pulse |
+| peak nonlinearity, 4,500 to 36,000 e- | at most 1% of full scale | 0.032% | linearity |
+| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% of peak | 0.014% and 0.014% | tail |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 130 e-, 3 of 20 samples over 80 e- | calibration |
+| threshold error before trim | reported | -984 to +1,241 e-, sigma 702 e- | calibration |
+| trim code | -15 to +15 | -11 to +12 | calibration |
+| search spread from the shaper noise | reported | 68 e- rms | calibration |
+| calibration done after the supply reaches 90% | at most 20 us | 12.3 us | startup |
+| missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | startup |
+| missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | channel |
+| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.211 mW | channel |
+| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 114, 90 and 75 deg | csa_loop, multiplier_loop, shaper_loop |
+| bias current within 5% after the supply reaches 90%, 1 us and 1 ms ramps | at most 5 us | 0.95 us | bias_start |
+| supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | bias_start |
+
+The stretch threshold error of 80 e- is missed. The baseline still moves after the search: sample 1 keeps code 0 with an error of +42 e- before trim, taken on a ramp 12 to 36 us after power-up, and -130 e- at the measurement 0.5 ms after done. The bias mirrors and the SCFET gate are still settling during the search (Design review of the channel plan, Review of the first circuit, C1).
 
 ## Commands
 
@@ -44,15 +65,15 @@ The tests: the Tcl measurement suite, then the whole sign-off of `signoff/channe
 
 | cell | file | contents | supply current at tt |
 |---|---|---|---|
-| csa | `spice/csa.spice` | PMOS (lvt) input folded cascode, hold switches | BLOCK_CSA |
-| scfet_array | `spice/scfet_array.spice` | Cf and SCFET of the feedback, eight copies into x, VG replica and follower | BLOCK_ARRAY |
-| multiplier | `spice/multiplier.spice` | folded-cascode charge amplifier with a class-A output, Cf2 and R2 | BLOCK_MULT |
-| shaper | `spice/shaper.spice` | third-order Sallen-Key low-pass around a two-stage Miller amplifier | BLOCK_SHAPER |
-| discriminator | `spice/discriminator.spice` | two continuous-time stages and an inverter, threshold transmission gates | BLOCK_DISC |
-| trim_dac | `spice/trim_dac.spice` | sign-magnitude current DAC, 1, 2, 4 and 8 units and a half unit | BLOCK_TRIM |
-| bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | BLOCK_BIAS |
+| csa | `spice/csa.spice` | PMOS (lvt) input folded cascode, hold switches | 32.8 uA |
+| scfet_array | `spice/scfet_array.spice` | Cf and SCFET of the feedback, eight copies into x, VG replica and follower | 0.48 uA |
+| multiplier | `spice/multiplier.spice` | folded-cascode charge amplifier with a class-A output, Cf2 and R2 | 12.8 uA |
+| shaper | `spice/shaper.spice` | third-order Sallen-Key low-pass around a two-stage Miller amplifier | 33.4 uA |
+| discriminator | `spice/discriminator.spice` | two continuous-time stages and an inverter, threshold transmission gates | 13.9 uA |
+| trim_dac | `spice/trim_dac.spice` | sign-magnitude current DAC, 1, 2, 4 and 8 units and a half unit | 0.80 uA |
+| bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 23.3 uA |
 
-`spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic through sky130_fd_sc_hd__buf_2 cells at every crossing. Schematics carry wire-load estimates until the blocks are drawn.
+The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20); together they are 117.5 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic through sky130_fd_sc_hd__buf_2 cells at every crossing. Schematics carry wire-load estimates until the blocks are drawn.
 
 ### Pins
 
