@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/channel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all logic channel test tcltest signoff cases slow-ramp beam-on clean
 
@@ -23,8 +24,10 @@ test: tcltest signoff
 tcltest:
 	tclsh tests/all.tcl
 
+# every configuration in signoff/, whole
 signoff: logic
-	signoff run $(CONFIG)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # long runs, recorded under doc/runs with the command and the date
 doc/runs:

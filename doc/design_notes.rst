@@ -77,6 +77,13 @@ A stopped clock still slowed the waits
     source still set breakpoints at every edge, so the 0.5 ms wait took a point every 3.6 ns.
     Each clock is now a pulse source with a count of pulses.
 
+Slow ramp at ff_hot outran the run limit
+    On the 1.6 mV/us ramp to 1.98 V the clock must run for about 510 us, through the ramp
+    and the search after it. The first `make slow-ramp` stopped the ff_hot run at signoff's
+    default limit of 30 minutes, with ss_cold and tt done and seven other runs sharing the
+    machine. The slow_ramp bench now allows 90 minutes a run; the second `make slow-ramp`
+    took 20 minutes for its three corners side by side.
+
 Control-language traps
     In a .control block '>' redirects output to a file, so "let seen = peak > level" wrote a
     file and compared nothing; the benches use gt, lt and ne. vector(6) counts from 0 to 5

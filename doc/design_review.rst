@@ -106,21 +106,27 @@ Second review
      - bias_ok, which releases the logic's reset, needs the bias current and a supply above
        the drop of a PMOS diode over VBL, about 1.5 V, and then a 2 us timer. The logic holds
        hold high while in reset.
-     - bias_start bench (figure ok_vdd, row supply_detect); slow-ramp calibration by a make
-       target
+     - bias_start bench (figure ok_vdd, row supply_detect); `make slow-ramp`, recorded in
+       doc/runs/slow_ramp.txt: done at 1.58, 1.50 and 1.39 V of supply at ss_cold, tt and
+       ff_hot, and threshold errors of 2, 33 and 12 e- 0.5 ms after the ramp. At ss_cold the
+       detector sits above 90% of the 1.62 V supply, so on this ramp done comes 75 us after
+       the 90% point; the row calibration_time is taken on the startup bench's 5 us ramp.
    * - S2
      - The threshold error was measured only with s at its baseline, where the trim was made.
      - serious
      - The calibration bench ramps the threshold again with 12 nA of input current holding s
        about 0.3 V low, subtracts the shift of s, and reports the worse of the two errors.
-     - calibration bench (figures baseline_error_e, low_error_e, error_e)
+     - calibration bench (figures baseline_error_e, low_error_e, error_e); at tt the two errors
+       of a sample differ by -10 to +4 e- over the 20 samples (`signoff sim` of the calibration
+       bench at tt, 2026-12-20)
    * - S3
      - Calibrating with the beam on drives the search to one end of its range, and done
        still rises.
      - serious
      - done falls as soon as a search starts. The beam must be off from power-up or from the
-       rise of cal_en until done; the datasheet says so.
-     - beam-on calibration by a make target
+       rise of cal_en until done, as the README's Calibration section says.
+     - `make beam-on`, recorded in doc/runs/beam_on.txt: codes of -15, -15 and +8 and errors
+       of 1,373, 1,500 and 960 e- at tt, ss_cold and ff_hot, which is why the rule stands
    * - S4
      - The direction of the half unit was open, and the natural reading leaves 1.5 LSB.
      - serious

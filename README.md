@@ -43,7 +43,7 @@ The whole channel at typical, with its figures (calibration from a supply ramp, 
 
     make channel
 
-The tests: the Tcl measurement suite, then the whole sign-off of `signoff/channel.toml`:
+The tests: the Tcl measurement suite, then the whole sign-off of every configuration in `signoff/` (now `signoff/channel.toml`):
 
     make test
 
@@ -91,9 +91,11 @@ The currents are each block's own supply branch at rest with 50 pA of leakage, f
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot, 1.56 V at ss_cold), and then for a further 2 us. After reset the logic keeps hold high for 8 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 8 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
 
-The photon beam must be off from power-up, or from the rise of cal_en, until done: pulses during the search pull the code to one end of its range (`make beam-on`).
+On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.39, 1.50 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 2 to 33 e- of the baseline once the supply is up (`make slow-ramp`, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 75 us after the supply passes 90%.
+
+The photon beam must be off from power-up, or from the rise of cal_en, until done: pulses during the search pull the code to one end of its range. At 1 Mcount/s of 18,000 e- photons the codes were -15, -15 and +8 at tt, ss_cold and ff_hot, with threshold errors of 960 to 1,500 e- (`make beam-on`, recorded in `doc/runs/beam_on.txt`).
 
 ## Verification
 
@@ -110,6 +112,8 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | channel | whole channel at tt, charges from 1,000 to 36,000 e- on 50 pA | hit_errors, supply_mw |
 | csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network | pm_deg |
 | bias_start | 1 us and 1 ms supply ramps | settle_us, ok_vdd |
+| currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
+| slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
 
 The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes.
 
