@@ -16,16 +16,7 @@ ileak in 0 {leak}
 rtest charge_source charge_drive 50
 xtestcap charge_drive in sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* controls held through their driver impedance, threshold 30 mV under vbl
-vcontrol control 0 0
-rhold control hold 1k
-rcal control cal 1k
-rtrim4 control trim4 1k
-rtrim3 control trim3 1k
-rtrim2 control trim2 1k
-rtrim1 control trim1 1k
-rtrim0 control trim0 1k
-bthreshold threshold 0 v=v(vbl)-0.03
-rthreshold threshold vth 10k
+* controls held, threshold 30 mV under vbl
+.include held_controls.spice
 
 .option method=gear

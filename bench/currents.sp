@@ -40,17 +40,8 @@ cw_vbl vbl 0 50f
 xdetector in 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 ileak in 0 50p
 
-* controls as after calibration, through their driver impedance, threshold 30 mV under vbl
-vcontrol control 0 0
-rhold control hold 1k
-rcal control cal 1k
-rtrim4 control trim4 1k
-rtrim3 control trim3 1k
-rtrim2 control trim2 1k
-rtrim1 control trim1 1k
-rtrim0 control trim0 1k
-bthreshold threshold 0 v=v(vbl)-0.03
-rthreshold threshold vth 10k
+* controls as after calibration, threshold 30 mV under vbl
+.include held_controls.spice
 
 .option method=gear
 
