@@ -14,7 +14,7 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results at typical
 
-Every figure below is from the schematic at tt (1.8 V, 27 C), from `signoff sim signoff/channel.toml BENCH --corner tt` with the bench of the last column, run on 2026-12-20 on the design of this README's commit. Calibration figures span the bench's 20 mismatch samples. The figures at ss_cold and ff_hot are printed by `make test`.
+Every figure below is from the schematic at tt (1.8 V, 27 C), from `signoff sim signoff/channel.toml BENCH --corner tt` with the bench of the last column, run on 2026-12-20 on the design of this README's commit. Calibration figures span the bench's 20 mismatch samples. The figures at ss_cold and ff_hot are printed by `make test`; their ranges over the three corners, from the `.ci/run` of 2026-12-20 on the schematic, follow the table at tt.
 
 | quantity | limit | at tt | bench |
 |---|---|---|---|
@@ -34,6 +34,19 @@ Every figure below is from the schematic at tt (1.8 V, 27 C), from `signoff sim 
 | phase margin of the csa, multiplier and shaper loops | at least 60 deg | 114, 90 and 75 deg | csa_loop, multiplier_loop, shaper_loop |
 | bias current within 5% after the supply reaches 90%, 1 us and 1 ms ramps | at most 5 us | 0.95 us | bias_start |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | bias_start |
+
+| row | limit | tt, ss_cold and ff_hot | worst at |
+|---|---|---|---|
+| ENC, 0 and 70 C | at most 300 e- rms | 121.7 to 146.9 e- rms | ss_cold, 70 C |
+| peaking time | 240 to 400 ns | 253.4 to 387.3 ns | ss_cold |
+| nonlinearity | at most 1% | 0.018 to 0.092% | ff_hot |
+| tail at 0 and 50 pA | at most 1% | 0.0002 to 0.108% | ss_cold |
+| threshold error, 20 samples a corner | at most 150 e- | 4.1 to 130.5 e-, 17 of 60 over the stretch 80 e- | tt, sample 1 |
+| calibration done | at most 20 us | 11.05 to 13.75 us | ss_cold |
+| hits after start-up | 0 | 0 | |
+| phase margin, csa, multiplier and shaper | at least 60 deg | 108.4 to 117.8, 80.0 to 96.4 and 74.9 to 75.5 deg | ff_hot, ff_hot, tt |
+| bias settling | at most 5 us | 0 to 1.18 us | ss_cold |
+| bias_ok supply | 1.30 to 1.60 V | 1.369 to 1.561 V | ss_cold |
 
 The stretch threshold error of 80 e- is missed. The baseline still moves after the search: sample 1 keeps code 0 with an error of +42 e- before trim, taken on a ramp 12 to 36 us after power-up, and -130 e- at the measurement 0.5 ms after done. The bias mirrors and the SCFET gate are still settling during the search (Design review of the channel plan, Review of the first circuit, C1).
 
@@ -121,4 +134,26 @@ Open items, rows not met yet and parts not built yet, are listed in `signoff/pen
 
 ## Run times
 
-RUN_TIMES
+Times on this machine (8 cores of an AMD EPYC), as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU time per run grows with the load on the machine: the first 25 us of the channel bench (supply ramp and calibration) took 42 s beside one other run and 96 s beside six.
+
+| run | CPU | wall | load beside it |
+|---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, 2026-12-20 | 74 min user and 1 min system | 9.5 min | none |
+| calibration bench within that run, 60 runs at three corners | | 9.3 min | the rest of the sign-off |
+| calibration at tt, 20 samples, `-j 3` | 43 min (130 s a sample) | 15.9 min | about five other runs |
+| startup at tt | 92 s | 93 s | about six other runs |
+| channel at tt | 72 s | 73 s | about six other runs |
+| channel at tt | 49 s | 50 s | one other run |
+| first 25 us of the channel bench at tt | 42 s | 43 s | one other run |
+| linearity at tt | 41 s | 41 s | about six other runs |
+| tail at tt | 18 s | 18 s | about six other runs |
+| noise at tt, 0 and 70 C | 12 s | 7 s | about six other runs |
+| pulse at tt | 7 s | 7 s | about six other runs |
+| csa_loop, multiplier_loop, shaper_loop, bias_start at tt | 3 to 5 s each | 4 to 5 s each | about six other runs |
+| currents at tt | 6 s | 6 s | about six other runs |
+| `make slow-ramp`, three corners | 47 min | 20 min | up to three other runs |
+| `make beam-on`, three corners | 8.5 min | 3.1 min | three other runs |
+
+In a calibration run at tt, 80% of the CPU goes to the 60 us that hold the two searches, where the 10 MHz clock sets the time step; the 0.5 ms wait and the threshold ramps after it take the rest (a sample run to 60 us and to its end, 80 and 99 s).
+
+Every design budget of the run times is met: a whole-channel 25 us transient within 60 s of CPU (42 s), the calibration bench within 15 minutes on 8 cores (9.3 min), and the whole of CI within 30 minutes on 8 cores (9.5 min) and 150 CPU-minutes (75). On 2 cores the same CPU would need about 38 minutes of CI's 120.
