@@ -3,9 +3,12 @@ SHELL := /bin/bash
 CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic channel test tcltest signoff cases slow-ramp beam-on clean
+.PHONY: all logic layout channel test tcltest signoff cases slow-ramp beam-on clean
 
-all: logic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := csa scfet_array multiplier
+
+all: logic layout
 
 # calibration logic for d_cosim
 logic: build/rtl/calibration.vvp
@@ -13,6 +16,14 @@ logic: build/rtl/calibration.vvp
 build/rtl/calibration.vvp: rtl/calibration.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# the drawn front end, one magic script a cell
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p $(dir $@)
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	test -s $@
 
 # the whole channel at typical, with its figures
 channel: logic
@@ -25,7 +36,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole
-signoff: logic
+signoff: logic layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

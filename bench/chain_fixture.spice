@@ -1,5 +1,13 @@
 * chain_fixture: the analog chain on its pixel, with its controls held, for the pulse and noise benches
 
+* every block, of which signoff keeps those that the configuration does not list
+.include ../spice/bias.spice
+.include ../spice/csa.spice
+.include ../spice/scfet_array.spice
+.include ../spice/multiplier.spice
+.include ../spice/shaper.spice
+.include ../spice/discriminator.spice
+.include ../spice/trim_dac.spice
 .include ../spice/chain.spice
 
 * supply through the package

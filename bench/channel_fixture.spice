@@ -1,5 +1,13 @@
 * channel_fixture: the whole channel on its pixel, clocked, with a threshold generator that senses vbl
 
+* every block, of which signoff keeps those that the configuration does not list
+.include ../spice/bias.spice
+.include ../spice/csa.spice
+.include ../spice/scfet_array.spice
+.include ../spice/multiplier.spice
+.include ../spice/shaper.spice
+.include ../spice/discriminator.spice
+.include ../spice/trim_dac.spice
 .include ../spice/channel.spice
 
 xchannel in vth vbl clk cal_en hit done trim4 trim3 trim2 trim1 trim0 vdd 0 channel

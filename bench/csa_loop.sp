@@ -1,5 +1,14 @@
 * csa_loop: loop gain of the csa in its network, double injection between csa.out and scfet_array.a
 
+* every block, of which signoff keeps those that the configuration does not list
+.include ../spice/bias.spice
+.include ../spice/csa.spice
+.include ../spice/scfet_array.spice
+.include ../spice/multiplier.spice
+.include ../spice/shaper.spice
+.include ../spice/discriminator.spice
+.include ../spice/trim_dac.spice
+
 vsupply vdd 0 {vdd}
 
 * references and block currents from the bias cell

@@ -1,5 +1,13 @@
 * currents: supply current of each block at rest, the chain's connections with one supply branch a block
 
+* every block, of which signoff keeps those that the configuration does not list
+.include ../spice/bias.spice
+.include ../spice/csa.spice
+.include ../spice/scfet_array.spice
+.include ../spice/multiplier.spice
+.include ../spice/shaper.spice
+.include ../spice/discriminator.spice
+.include ../spice/trim_dac.spice
 .include ../spice/chain.spice
 
 * supply in 2 us through the package

@@ -1,5 +1,14 @@
 * multiplier_loop: loop gain of the multiplier in its network, double injection between multiplier.m and multiplier.feedback
 
+* every block, of which signoff keeps those that the configuration does not list
+.include ../spice/bias.spice
+.include ../spice/csa.spice
+.include ../spice/scfet_array.spice
+.include ../spice/multiplier.spice
+.include ../spice/shaper.spice
+.include ../spice/discriminator.spice
+.include ../spice/trim_dac.spice
+
 vsupply vdd 0 {vdd}
 
 * references and block currents from the bias cell
