@@ -39,8 +39,4 @@ xoffn ncas hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xoffp pcas holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pmos cascodes off
 xoffm mirror holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; mirror off
 
-cw_in in vss 5f ; wire load estimate
-cw_out out vss 10f ; wire load estimate
-cw_fold1 fold1 vss 3f ; wire load estimate
-cw_fold2 fold2 vss 3f ; wire load estimate
 .ends

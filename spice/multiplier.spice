@@ -46,6 +46,4 @@ xsrc m pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xcc comp m sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 ; 80 fF miller capacitor, 60 deg at ff_hot with the 157 fF cf2
 xrz stage comp vss sky130_fd_pr__res_high_po w=0.35 l=40 ; about 40 kOhm, zero in the left half plane
 
-cw_x x vss 10f ; wire load estimate
-cw_m m vss 10f ; wire load estimate
 .ends

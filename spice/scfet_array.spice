@@ -43,6 +43,4 @@ xr2 vg gate r0 vtop sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xb1 vdd vg gate vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide for a low vgs, leaves the replica 0.1 V or more at ff_hot
 xb2 gate vtop vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.2 to 0.8 uA follower load, pulls the large gate node down at power-up
 
-cw_a a vss 20f ; wire load estimate
-cw_gate gate vss 20f ; wire load estimate
 .ends
