@@ -20,8 +20,8 @@ ileak in 0 {leak}
 rtest charge_source charge_drive 50
 xtestcap charge_drive in sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* threshold generator: vbl less the setting, through its output resistance
-bthreshold threshold 0 v=v(vbl)-v(setting)
+* threshold generator: vbl less the setting, within its own supply, through its output resistance
+bthreshold threshold 0 v=max(0, min(v(vdd), v(vbl)-v(setting)))
 rthreshold threshold vth 10k
 
 * 10 MHz clock with 1 ns edges through its driver

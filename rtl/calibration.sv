@@ -11,7 +11,7 @@ module calibration (
     output logic       done
 );
 
-  localparam int HOLD_CLOCKS = 8;
+  localparam int HOLD_CLOCKS = 48;
   localparam int WAIT_CLOCKS = 32;
 
   // votes within a bit: 4 settling clocks and the 2 of the synchroniser, then 3 clocks apart

@@ -2,15 +2,16 @@
 .subckt multiplier x ref m feedback ib vdd vss
 
 * feedback
-* r2 is 1.44 MOhm, about 15% more than 195 ns over cf2, because the capacitance of the poly
-* to the substrate shortens the decay of m; the shaper's capacitors are set on the decay at m
+* r2 is 1.41 MOhm, about 13% more than 195 ns over cf2, because the capacitance of the poly
+* to the substrate shortens the decay of m; the shaper's capacitors are set on the decay at m.
+* the resistors use the kit's 0.35 um model, which is what the layout extracts to
 xcf2 x feedback sky130_fd_pr__cap_mim_m3_1 w=8.71 l=8.71 ; 157 fF, 8 x 36,000 e- gives 0.294 V
-xr2_1 feedback r2_1 vss sky130_fd_pr__res_high_po w=0.35 l=240 ; one of six pieces of r2
-xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=240 ; r2
-xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=0.35 l=240 ; r2
-xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po w=0.35 l=240 ; r2
-xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po w=0.35 l=240 ; r2
-xr2_6 r2_5 x vss sky130_fd_pr__res_high_po w=0.35 l=240 ; r2
+xr2_1 feedback r2_1 vss sky130_fd_pr__res_high_po_0p35 l=210 ; one of six pieces of r2
+xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po_0p35 l=210 ; r2
+xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po_0p35 l=210 ; r2
+xr2_4 r2_3 r2_4 vss sky130_fd_pr__res_high_po_0p35 l=210 ; r2
+xr2_5 r2_4 r2_5 vss sky130_fd_pr__res_high_po_0p35 l=210 ; r2
+xr2_6 r2_5 x vss sky130_fd_pr__res_high_po_0p35 l=210 ; r2
 
 * bias
 xnd ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1 uA unit, long for strong inversion
@@ -44,6 +45,6 @@ xpt2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=
 xout m stage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the shaper input current as m falls to 0.25 V
 xsrc m pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3 ; 3 uA
 xcc comp m sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 ; 80 fF miller capacitor, 60 deg at ff_hot with the 157 fF cf2
-xrz stage comp vss sky130_fd_pr__res_high_po w=0.35 l=40 ; about 40 kOhm, zero in the left half plane
+xrz stage comp vss sky130_fd_pr__res_high_po_0p35 l=35.3 ; about 40 kOhm, zero in the left half plane
 
 .ends

@@ -40,7 +40,7 @@ xm82 x gate c8 a sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.
 * settles with a 12 us time constant (its 1 nA charges 0.3 pF of gate); the follower brings it near 2 us
 xr1 r0 gate vtop vtop sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=85 mult=85 ; 85 times xf1, the ratio of the replica current to the input current of the bias
 xr2 vg gate r0 vtop sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=85 mult=85 ; 85 times xf2
-xb1 vdd vg gate vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide for a low vgs, leaves the replica 0.1 V or more at ff_hot
+xb1 vdd vg gate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt for a low vgs, and no wider, because its gate loads vg and slows the replica loop
 xb2 gate vtop vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.2 to 0.8 uA follower load, pulls the large gate node down at power-up
 
 .ends
