@@ -56,21 +56,12 @@ XMR2 nano nref nano_mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.
 XMR7 nano_mid1 nref nano_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; series unit, l of 20 fails to converge at ss
 XMR8 nano_mid2 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; series unit
 XMR3 nano nano vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; turns the nano current round
-XMR4 pico_drain nano vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr3
-XMR5 pico_drain pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; ten narrow units
-* a follower drives the 29 gates on pico from the drain of mr5, because 2 nA alone charges them in about 20 us
-XMRF vdd pico_drain pico vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; follower
-XMRL pico nref vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.5 uA follower load puts the pico pole near 8 MHz
-XCRD pico_drain vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 ; dominant pole, the loop crosses near 0.6 MHz
-* nano held low until the supply and current are up, so both mirrors settle from above, where their diodes are fast
+XMR4 pico nano vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr3
+XMR5 pico pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; short units keep the gate area on pico small, so it settles in about 2 us at 2 nA
+* nano held low until the supply and current are up, so both mirrors settle from the side where their diodes are fast
 XMRK nano settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start kick
-XMR1 ivg pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr5, the vg replica current
-XMR6 iin pico input_sink1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; three of the longest units in series, near 1/85 of the replica current, so node a rests at vtop
-XMR9 input_sink1 pico input_sink2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; series unit; nine shorter units took 100 us to settle their inner nodes at 30 pA
-XMR10 input_sink2 pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; series unit
-* the kick lifts the inner nodes, so they are held at vss until bias_ok and rise from below, where they are fast
-XMRC1 input_sink1 references_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; chain reset
-XMRC2 input_sink2 references_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; chain reset
+XMR1 ivg pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr5, the vg replica current
+XMR6 iin pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one long unit sinks about the replica unit current, so node a rests near vtop; a series chain had inner nodes that took 100 us to settle
 
 * supply detector, about 1.5 V
 XMD1 supply_tap supply_tap vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a diode at 6 nA/sq drops about 0.78 V, so the tap reaches vbl near 1.5 V; small so the tap falls fast once the sink runs

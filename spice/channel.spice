@@ -4,10 +4,15 @@
 
 .subckt channel in vth vbl clk cal_en hit done trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* analog chain
 xchain in vth vbl hold_a cal_a trim4 trim3 trim2 trim1 trim0 hit bias_ok vdd vss chain
+xcontrol clk cal_en hit bias_ok trim4 trim3 trim2 trim1 trim0 cal_a hold_a done vdd vss control
 
-* crossings into the logic, each through a kit buffer
+.ends channel
+
+* control: the calibration logic and its crossings, each through a kit buffer
+.subckt control clk cal_en hit bias_ok trim4 trim3 trim2 trim1 trim0 cal_a hold_a done vdd vss
+
+* crossings into the logic
 xbuf_clk clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2
 xbuf_enable cal_en vss vss vdd vdd cal_en_b sky130_fd_sc_hd__buf_2
 xbuf_hit hit vss vss vdd vdd hit_b sky130_fd_sc_hd__buf_2
@@ -33,4 +38,4 @@ xbuf_done done_l vss vss vdd vdd done sky130_fd_sc_hd__buf_2
 .model logic_output dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .model calibration_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/calibration.vvp"]
 
-.ends channel
+.ends control

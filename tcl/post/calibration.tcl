@@ -2,34 +2,33 @@ source [file join [file dirname [info script]] common.tcl]
 
 set plot [lindex [measure::read_raw [file join $run calibration.raw]] 0]
 set wave [waves $plot]
-
-# gain from the last test charge
-set pulse [charge_run $plot v(xchannel.xchain.s)]
-set gain [expr {[dict get $pulse amplitude] / [dict get $pulse electrons]}]
-
-# untrimmed, from the first calibration with cal_en low
-set untrimmed [flip $wave 12e-6 36e-6 rising]
-
-# trimmed at the baseline: the mean of the rising and the falling ramp cancels the comparator's delay
-set baseline_error [expr {0.5 * ([flip $wave 552e-6 572e-6 rising] + [flip $wave 572e-6 592e-6 falling])}]
-
-# trimmed with s held low, less the shift of s itself
-set shift [expr {[average $wave xchannel.xchain.s 700e-6 800e-6] - [average $wave xchannel.xchain.s 530e-6 550e-6]}]
-set low_error [expr {0.5 * ([flip $wave 630e-6 750e-6 rising] + [flip $wave 750e-6 870e-6 falling]) - $shift}]
-
-set code [trim_code $wave 595e-6]
-
-# done must be low while the second search runs
 set times [dict get $wave time]
-set done_in_search [expr {[measure::value_at $times [dict get $wave done] 46e-6] > [measure::value_at $times [dict get $wave half] 46e-6]}]
+
+# gain of the whole chain from the test charge of the noise deck, in the same sample
+set noise_pulse [charge_run [lindex [measure::read_raw [file join $run pulse.raw]] 0]]
+set gain [expr {[dict get $noise_pulse amplitude] / [dict get $noise_pulse electrons]}]
+
+# the ramps must start after done
+set half [measure::value_at $times [dict get $wave half] 10e-6]
+set done [measure::crossing $times [dict get $wave done] $half 0 16e-6 rising]
+
+# each flip is the mean of a rising and a falling ramp, which cancels the comparator's delay:
+# untrimmed at code 0 after power-up, trimmed at the baseline, and trimmed with s held low less the shift of s
+set untrimmed [expr {0.5 * ([flip $wave 16e-6 36e-6 rising] + [flip $wave 36e-6 56e-6 falling])}]
+set baseline_error [expr {0.5 * ([flip $wave 72e-6 92e-6 rising] + [flip $wave 92e-6 112e-6 falling])}]
+set shift [expr {[average $wave s 150e-6 170e-6] - [average $wave s 104e-6 112e-6]}]
+set low_error [expr {0.5 * ([flip $wave 122e-6 182e-6 rising] + [flip $wave 182e-6 242e-6 falling]) - $shift}]
+
+set code [trim_code $wave 113e-6]
+
+# done must be low while the search runs
+set done_in_search [expr {[measure::value_at $times [dict get $wave done] 64e-6] > [measure::value_at $times [dict get $wave half] 64e-6]}]
 
 # search spread: the shaper's noise from the noise deck, averaged over three votes 300 ns apart
 set noise [measure::read_raw [file join $run noise.raw]]
-set noise_pulse [charge_run [lindex [measure::read_raw [file join $run pulse.raw]] 0]]
-set noise_gain [expr {[dict get $noise_pulse amplitude] / [dict get $noise_pulse electrons]}]
 set frequencies [measure::vector $noise frequency]
 set densities [measure::vector $noise onoise_spectrum]
-set noise_e [measure::enc $frequencies $densities $noise_gain]
+set noise_e [measure::enc $frequencies $densities $gain]
 set first [measure::correlation $frequencies $densities 300e-9]
 set second [measure::correlation $frequencies $densities 600e-9]
 set spread [expr {$noise_e * sqrt((3 + 4 * $first + 2 * $second) / 9.0)}]
