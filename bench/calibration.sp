@@ -1,6 +1,7 @@
 * calibration: threshold error before and after calibration, at the baseline and 0.3 V under it
 
 .include threshold_fixture.spice
+xcontrol clk cal_en hit bias_ok trim4 trim3 trim2 trim1 trim0 cal hold done vdd 0 control
 
 * supply in 2 us; cal_en low at power-up, so the untrimmed flip is taken at code 0, then high from 58 us
 vsupply supply 0 pwl(0 0 2u {vdd})
@@ -8,9 +9,11 @@ rsupply supply vdd 1
 venable enable_source 0 pwl(0 0 58u 0 58.01u {vdd})
 renable enable_source cal_en 10k
 
-* clock for the start and for the search only, a counted burst each
-vclock_first clock_first 0 pulse(0 {vdd} 50n 1n 1n 49n 100n 160)
+* 10 MHz clock with 1 ns edges through its driver, a counted burst for the start and one for the search;
+* the logic is in reset until bias_ok, so the first burst starts with the supply near its top
+vclock_first clock_first 0 pulse(0 {vdd} 2.55u 1n 1n 49n 100n 125)
 vclock_second clock_source clock_first pulse(0 {vdd} 58.05u 1n 1n 49n 100n 115)
+rclock clock_source clk 50
 
 * threshold under vbl: untrimmed ramps up and down at 5 mV/us, trimmed ramps at 1 mV/us,
 * then the same at 3 mV/us with s held low

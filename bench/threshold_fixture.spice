@@ -1,4 +1,4 @@
-* threshold_fixture: the blocks that set the baseline at s and judge it, with the calibration logic, clocked
+* threshold_fixture: the blocks that set the baseline at s and judge it, without the logic
 
 * every block, of which signoff keeps those that the configuration does not list
 .include ../spice/bias.spice
@@ -13,7 +13,6 @@ xmultiplier x vbl m m ib_mult vdd 0 multiplier
 xshaper m vbls s s ib_shaper vdd 0 shaper
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd 0 discriminator
 xtrim trim4 trim3 trim2 trim1 trim0 cal trim_p trim_n ib_trim vdd 0 trim_dac
-xcontrol clk cal_en hit bias_ok trim4 trim3 trim2 trim1 trim0 cal hold done vdd 0 control
 
 * the eight copy capacitors at x; the csa holds their other plate, node a, at a low impedance
 xcopies x 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=8
@@ -27,9 +26,6 @@ cw_vbl vbl 0 50f ; wire load estimate
 * threshold generator: vbl less the setting, within its own supply, through its output resistance
 bthreshold threshold 0 v=max(0, min(v(vdd), v(vbl)-v(setting)))
 rthreshold threshold vth 10k
-
-* 10 MHz clock with 1 ns edges through its driver
-rclock clock_source clk 50
 
 * levels for the measurements
 vninety ninety 0 {0.9*vdd}

@@ -11,7 +11,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 
 # a deck with the project's files read in, as ngspice would read them from the bench folder
 proc deck_text {path {top 1}} {
-    global root run
+    global root run blocks
     set channel [open $path r]
     set lines [split [read $channel] "\n"]
     close $channel
@@ -22,6 +22,11 @@ proc deck_text {path {top 1}} {
     foreach line $lines {
         set line [string map [list {$ROOT} $root] $line]
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> name]} {
+            # the blocks come from the netlist that signoff gives
+            if {[file tail [file dirname $name]] eq "spice"
+                    && [file rootname [file tail $name]] in $blocks} {
+                continue
+            }
             append text [deck_text [file normalize [file join [file dirname $path] $name]] 0]
         } elseif {[string tolower [string trim $line]] ne ".end"} {
             append text $line\n
@@ -57,6 +62,8 @@ proc simulate {name} {
         error "ngspice failed on $name.sp"
     }
 }
+
+set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac}
 
 cd $run
 simulate noise
