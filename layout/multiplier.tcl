@@ -32,7 +32,7 @@ set passives {
     xr2     sky130_fd_pr__res_high_po_0p35    0.35   210    8
     xrz     sky130_fd_pr__res_high_po_0p35    0.35   35.3   1
     xcf2    sky130_fd_pr__cap_mim_m3_1        8.71   8.71   -
-    xcc     sky130_fd_pr__cap_mim_m3_1        6.17   6.17   -
+    xcc     sky130_fd_pr__cap_mim_m3_1        7.2    7.2    -
 }
 
 # channel tracks, bottom up

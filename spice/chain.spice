@@ -10,7 +10,7 @@ xshaper m vbls s s ib_shaper vdd vss shaper
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd vss discriminator
 xtrim trim4 trim3 trim2 trim1 trim0 cal trim_p trim_n ib_trim vdd vss trim_dac
 
-* wire load estimates
+* estimated loads of the wires between blocks, until the channel is drawn
 cw_in in vss 20f ; wire load estimate
 cw_a a vss 30f ; wire load estimate
 cw_x x vss 20f ; wire load estimate

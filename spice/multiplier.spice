@@ -44,7 +44,7 @@ xpt2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=
 * a class-a stage drives the shaper's input resistor, which a folded cascode alone would load down to a loop gain near 2
 xout m stage vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sinks the shaper input current as m falls to 0.25 V
 xsrc m pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3 ; 3 uA
-xcc comp m sky130_fd_pr__cap_mim_m3_1 w=6.17 l=6.17 ; 80 fF miller capacitor, 60 deg at ff_hot with the 157 fF cf2
+xcc comp m sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 ; 110 fF miller capacitor, 74 deg at ff_hot with the 157 fF cf2 and the drawn wiring
 xrz stage comp vss sky130_fd_pr__res_high_po_0p35 l=35.3 ; about 40 kOhm, zero in the left half plane
 
 .ends
