@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout channel test tcltest signoff cases slow-ramp beam-on clean
+.PHONY: all logic layout channel test tcltest signoff cases slow-ramp beam-on crossed clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := csa scfet_array multiplier
@@ -51,6 +51,17 @@ slow-ramp: logic | doc/runs
 beam-on: logic | doc/runs
 	@echo "# written by make beam-on on $$(date -u +%F): calibration with 18,000 e- photons at 1 Mcount/s during the search" > doc/runs/beam_on.txt
 	signoff sim --out build/signoff/beam_on $(CONFIG) beam_on --corner tt,ss_cold,ff_hot | tee -a doc/runs/beam_on.txt
+
+# each block's shortest bench at the crossed corners of signoff/crossed/crossed.toml
+CROSSED := ff_hot_low_supply,ss_hot,ff_high_rc_hot,ff_high_rc_cold,ss_low_rc_cold,ss_low_rc_hot
+CROSSED_BENCHES := csa_loop multiplier_loop shaper_loop bias_start tail pulse noise startup drift
+
+crossed: logic layout | doc/runs
+	@echo "# written by make crossed on $$(date -u +%F): each block's shortest bench at the crossed corners" > doc/runs/crossed.txt
+	for bench in $(CROSSED_BENCHES); do \
+		signoff sim --out build/signoff/crossed_$$bench -j 4 signoff/crossed/crossed.toml $$bench --corner $(CROSSED) | tee -a doc/runs/crossed.txt; \
+	done
+	signoff sim --out build/signoff/crossed_calibration -j 4 signoff/crossed/crossed.toml calibration --corner $(CROSSED) --samples 0 | tee -a doc/runs/crossed.txt
 
 # measurement test cases
 cases:

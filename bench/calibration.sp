@@ -25,9 +25,9 @@ vsetting setting 0 pwl(0 0.05 16u 0.05 36u -0.05 56u 0.05
 iheld 0 x pwl(0 0 114u 0 116u 96n)
 
 .control
-save v(vbl) v(vth) v(half) v(hit) v(done) v(s) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vbl) v(vbls) v(m) v(vth) v(half) v(hit) v(done) v(s) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 tran 1n 242u 0 200n
-write calibration.raw v(vbl) v(vth) v(half) v(hit) v(done) v(s) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+write calibration.raw v(vbl) v(vbls) v(m) v(vth) v(half) v(hit) v(done) v(s) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 
 .end

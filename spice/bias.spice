@@ -33,11 +33,18 @@ XMSD string_foot string_foot vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as
 XCT vtop vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds vtop while the hold switch charges node a
 
 * quiet references, filters bypassed until bias_ok
-XRFR vref_raw vref vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 500 kOhm filter
-XCFR vref vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF, corner near 160 kHz
+* 2 MOhm and 3 pF leave the filters' resistors under 2% of the output noise; 500 kOhm and 2 pF left 15%
+XRFR1 vref_raw vref_f1 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; one of four 500 kOhm pieces
+XRFR2 vref_f1 vref_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
+XRFR3 vref_f2 vref_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
+XRFR4 vref_f3 vref vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
+XCFR vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF, corner near 27 kHz
 XSFR vref_raw references_hold vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass for a fast start
-XRFB vbl_raw vbl vss sky130_fd_pr__res_high_po w=0.35 l=500 ; 500 kOhm filter
-XCFB vbl vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; 2 pF
+XRFB1 vbl_raw vbl_f1 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; one of four 500 kOhm pieces
+XRFB2 vbl_f1 vbl_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
+XRFB3 vbl_f2 vbl_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
+XRFB4 vbl_f3 vbl vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
+XCFB vbl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF
 XSFB vbl_raw references_hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass for a fast start
 
 * vbls buffer: two-stage follower, stiff up to a few MHz for the gain network's current

@@ -21,6 +21,18 @@ set low_error [expr {0.5 * ([flip $wave 122e-6 182e-6 rising] + [flip $wave 182e
 
 set code [trim_code $wave 113e-6]
 
+# the untrimmed flip by block, referred to s over the 40 us of the untrimmed ramps: the multiplier's
+# offset at m and the vbls buffer's through the shaper's gain of 2.2, the shaper's own, and the
+# discriminator's as the rest
+set gain_shaper 2.2
+foreach name {vbl vbls m s} {
+    set level($name) [average $wave $name 16e-6 56e-6]
+}
+set multiplier_offset [expr {$gain_shaper * ($level(m) - $level(vbl))}]
+set buffer_offset [expr {-($gain_shaper - 1) * ($level(vbls) - $level(vbl))}]
+set shaper_offset [expr {$level(s) - $level(vbl) - $multiplier_offset - $buffer_offset}]
+set discriminator_offset [expr {$untrimmed - ($level(s) - $level(vbl))}]
+
 # done must be low while the search runs
 set done_in_search [expr {[measure::value_at $times [dict get $wave done] 64e-6] > [measure::value_at $times [dict get $wave half] 64e-6]}]
 
@@ -40,8 +52,14 @@ figure untrimmed_e [expr {$untrimmed / $gain}]
 figure baseline_error_e [expr {$baseline_error / $gain}]
 figure low_error_e [expr {$low_error / $gain}]
 figure low_shift_mv [expr {$shift * 1e3}]
+figure offset_multiplier_e [expr {$multiplier_offset / $gain}]
+figure offset_buffer_e [expr {$buffer_offset / $gain}]
+figure offset_shaper_e [expr {$shaper_offset / $gain}]
+figure offset_discriminator_e [expr {$discriminator_offset / $gain}]
 if {$code != 0} {
-    figure lsb_mv [expr {abs($untrimmed - $baseline_error) / abs($code) * 1e3}]
+    set lsb [expr {abs($untrimmed - $baseline_error) / abs($code)}]
+    figure lsb_mv [expr {$lsb * 1e3}]
+    figure range_e [expr {15.5 * $lsb / $gain}]
 }
 figure noise_e $noise_e
 figure search_spread_e $spread
