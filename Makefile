@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout channel test tcltest signoff cases slow-ramp beam-on crossed clean
+.PHONY: all logic layout plots channel test tcltest signoff cases slow-ramp beam-on crossed clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := csa scfet_array multiplier
@@ -24,6 +24,12 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@
+
+# pictures of the drawn cells for the documents, rendered by KLayout with the kit's colours
+plots: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 # the whole channel at typical, with its figures
 channel: logic

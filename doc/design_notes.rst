@@ -35,6 +35,36 @@ bias_ok raised at a low supply
     less a small diode's drop fed from the multiplier, and bias_ok follows a 2 us timer
     that restarts whenever either condition fails.
 
+Bias mirrors still settling at the search
+    The 2 nA pico mirror drove 29 gates of 0.42/4 units, about 0.2 pF, and its own diode
+    charged them in some 25 us, so the SCFET gate was still falling when hold was released.
+    The nano diode came down from the supply with 2 nA as well. A switch now holds nano low
+    until the supply and the current are up (signal settle), so both diodes start from the
+    side where they are overdriven and fast, and the pico units are 0.42/1, which cuts the
+    gate area on pico to a fifth. A follower on pico, tried first, oscillated without a
+    dominant pole at its drain, and with one it sat for 10 us at ff_hot after the kick,
+    recharging that pole from 2 nA.
+
+Input current that settled in 100 us
+    The 30 pA input sink was nine 0.42/4 units in series. Its eight inner nodes charged from
+    the start-up transient and settled over some 100 us at 30 pA, and node a followed them,
+    which moved s by 0.3 to 0.7 mV after done. One 0.42/18 unit at the pico gate has no
+    inner node. The pico diode and the vg mirror are fourteen 0.42/1 units each, a count
+    that makes the sink match the replica's unit current at tt, so node a rests within
+    about 11 mV of vtop at the three corners.
+
+Follower of the SCFET gate too wide
+    The replica loop's time constant is the capacitance at vg over the replica's 55 nS. The
+    40 um follower put most of that capacitance on vg; at 10 um the gate settles within
+    about 10 us of power-up at tt. hold is now released 48 clocks after reset, not 8, so node a
+    is preset while the gate is at rest.
+
+References pulled under ground at power-up
+    In the whole-channel benches the references started near -0.6 V. The threshold
+    generator of the fixture kept vth 30 mV or more under vbl while the supply was zero,
+    and the discriminator's threshold switches leaked from vbl to vth, so vbl followed vth
+    down until the junctions clamped it. The generator is now limited to its own supply.
+
 vbls too soft for the gain network
     With a 2 uA first stage and a 4 uA output stage, a 1.5 uA step into vbls moved it by
     26 mV. The follower now runs 4 and 8 uA with a 0.3 pF Miller capacitor; a 1.5 uA
@@ -57,6 +87,19 @@ Peaking at ss_cold over 400 ns
     with R2 at 1.44 MOhm, which also brought the gain from 11.6 to 10.6 uV/e-, and the
     shaper's four capacitors were scaled by 0.8. The pulse bench now gives 314, 387 and
     253 ns at tt, ss_cold and ff_hot.
+
+Multiplier phase margin on the drawn cell
+    The drawn multiplier gave 55.9 deg at ff_hot in the multiplier_loop bench, against
+    76 deg for its schematic, because the wiring adds 14 to 24 fF on the fold, mirror and
+    stage nodes. The Miller capacitor went from 80 to 110 fF, which gives 73.8 to 87.3 deg
+    over the three corners on the extracted front end (`signoff run signoff/front_end.toml`,
+    2026-12-20).
+
+R2 in the model that the layout extracts
+    Magic extracts a 0.35 um high-poly bar as sky130_fd_pr__res_high_po_0p35, whose
+    resistance is 14% above the generic model's at w = 0.35 for the same length. The
+    multiplier's schematic now names that model, with 210 um pieces for R2 (1.41 MOhm) and
+    35.3 um for the zero resistor, so the schematic and the extracted cell agree.
 
 Multiplier phase margin at ff_hot
     With the larger Cf2 the multiplier's feedback factor rose and its phase margin at ff_hot
@@ -83,6 +126,16 @@ Slow ramp at ff_hot outran the run limit
     default limit of 30 minutes, with ss_cold and tt done and seven other runs sharing the
     machine. The slow_ramp bench now allows 90 minutes a run; the second `make slow-ramp`
     took 20 minutes for its three corners side by side.
+
+Logic timing tolerance
+    ngspice lowers trtol to 1 when XSPICE devices are present, which doubles the CPU of a
+    clocked run. Raising it back with xtrtol = 7 halved the time but made the co-simulation
+    report time reversals in the Icarus shim during the search, so the default stays.
+
+Flip points by DC sweep
+    A DC sweep of the threshold through the discriminator's flip needed gmin stepping at
+    most points and took over 10 minutes for four sweeps, longer than the transient ramps.
+    The untrimmed flip is taken from ramps up and down after power-up, with cal_en low.
 
 Control-language traps
     In a .control block '>' redirects output to a file, so "let seen = peak > level" wrote a

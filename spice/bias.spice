@@ -49,8 +49,8 @@ XSFB vbl_raw references_hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 
 * vbls buffer: two-stage follower, stiff up to a few MHz for the gain network's current
 XMB1 buffer_tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 4 uA tail
-XMB2 buffer_mirror vbls buffer_tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; lvt pair for headroom at vbl, large because its offset reaches s times k - 1
-XMB3 buffer_out1 vbl buffer_tail vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 ; equal to mb2
+XMB2 buffer_mirror vbls buffer_tail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; lvt pair for headroom at vbl, large because its offset reaches s times k - 1; 48/2 left 216 e- of untrimmed sigma at tt
+XMB3 buffer_out1 vbl buffer_tail vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=27.84 as=27.84 pd=192.58 ps=192.58 ; equal to mb2
 XMB4 buffer_mirror buffer_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror load, long and in strong inversion for a small offset
 XMB5 buffer_out1 buffer_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; equal to mb4
 XMB6 vbls buffer_out1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; second stage at the density of mb4, for a balanced offset
