@@ -41,8 +41,8 @@ Xn0 bit0_b trim4 n0 vdd vss trim_dac_nor2
 Xp_half cal_b trim4 p_half vdd vss trim_dac_nor2
 Xn_half cal_b sign_b n_half vdd vss trim_dac_nor2
 
-* reference, 16 units for 1 ua at the ib pin, so a unit is 62.5 na; with 20 units the range covered
-* 3.3 sigma of the untrimmed offset at tt
+* reference, 18 units for 1 ua at the ib pin, so a unit is 56 na: 20 units left a range of 3.3 sigma of the
+* untrimmed offset at tt, and 16 units a half lsb of 75 e- at ss_cold, over the 71 e- that the threshold allows
 Xref00 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
 Xref01 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
 Xref02 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
@@ -59,6 +59,8 @@ Xref12 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps
 Xref13 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
 Xref14 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
 Xref15 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
+Xref16 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
+Xref17 ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit device
 
 * binary-weighted sinks, one instance per unit
 Xunit0 sink0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long unit for 1% matching
