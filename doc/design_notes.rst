@@ -88,6 +88,59 @@ Peaking at ss_cold over 400 ns
     shaper's four capacitors were scaled by 0.8. The pulse bench now gives 314, 387 and
     253 ns at tt, ss_cold and ff_hot.
 
+Reference noise
+    The 500 kOhm resistors of the VREF and VBL filters left about 15 nV/rtHz at 1 MHz by the
+    RC formula, where the plan had allowed 3, and gave 15.2% of the output noise power at tt
+    (noise_breakdown bench, 2026-12-20). With 2 MOhm and 3 pF each, the share falls under 3%
+    at every corner. The output noise power at s by block,
+    from the noise_breakdown bench (.noise with 150 fF and 50 pA, 10 Hz to 1 GHz, on the
+    drawn front end; `signoff sim signoff/channel.toml noise_breakdown --corner
+    tt,ss_cold,ff_hot`, 2026-12-20):
+
+    .. list-table::
+       :header-rows: 1
+
+       * - block
+         - tt
+         - ss_cold
+         - ff_hot
+       * - csa
+         - 34.3%
+         - 33.6%
+         - 36.4%
+       * - multiplier
+         - 31.3%
+         - 32.9%
+         - 28.6%
+       * - shaper
+         - 25.0%
+         - 24.1%
+         - 24.9%
+       * - bias, less the filters
+         - 5.7%
+         - 5.3%
+         - 6.9%
+       * - VREF filter
+         - 2.23%
+         - 2.38%
+         - 1.97%
+       * - VBL filter
+         - 0.41%
+         - 0.44%
+         - 0.35%
+       * - scfet_array
+         - 0.65%
+         - 0.69%
+         - 0.55%
+       * - detector shot noise
+         - 0.45%
+         - 0.57%
+         - 0.32%
+       * - discriminator and trim DAC
+         - 0.04%
+         - 0.04%
+         - 0.05%
+
 Multiplier phase margin on the drawn cell
     The drawn multiplier gave 55.9 deg at ff_hot in the multiplier_loop bench, against
     76 deg for its schematic, because the wiring adds 14 to 24 fF on the fold, mirror and

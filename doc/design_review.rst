@@ -134,3 +134,91 @@ Second review
        less one half. The sign is the vote at magnitude zero, and a trial bit stays when the
        vote equals the sign bit.
      - calibration bench
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was run from a clean clone and its netlists, benches and waveforms were
+read as at a design review. Findings C1 to C6 are listed with the run that shows each, the
+change it caused, and what still stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - C1
+     - The baseline was still settling during the search. In a power-up run of the channel
+       at tt the pico mirror of the bias rose until about 25 us, the SCFET gate fell with it,
+       and node a, released at vtop while the gate was high, moved by 10 to 60 mV and
+       returned with a time constant near 150 us. The copies carry that motion into x, so s
+       moved by 0.3 to 0.8 mV after done. The trimmed errors centred at -36 e-.
+     - serious
+     - Five causes, each mended (Design notes, Bias). The fixture's threshold generator had
+       pulled the references to -0.6 V at power-up; it now stays within its supply. The nano
+       diode is held low until the supply and the current are up and the pico units are
+       0.42/1, so both mirrors settle within about 5 us. The input sink is one 0.42/18 unit,
+       whose chain of nine units had inner nodes that settled in 100 us. The SCFET gate
+       follower is 10 um wide, so the replica loop settles in some 8 us, and hold lasts 48
+       clocks. The reference filters stay bypassed while hold is high, because the string
+       still moves for some 3 us after bias_ok. The search bias is not closed: the nominal
+       sample at tt keeps code 0 for an untrimmed flip of -97 e- and ends at -74 e-, so the
+       votes see some 35 e- less offset than the ramps. A check of the search at DC, code by
+       code, was tried as a DC sweep and took too long (Design notes, Benches).
+     - drift bench, whole channel at every corner: row threshold_drift, the flip 0.5 ms
+       after done less the one right after it, at most 30 e-; calibration bench, row
+       threshold_error_mean (stretch) for the mean trimmed error. @@C1
+   * - C2
+     - CI would take over 150 minutes on 2 cores: the calibration bench was 270 of 312
+       CPU-minutes.
+     - serious
+     - The first 16 us of a calibration run cost 41 s of CPU, against 6 s with the clock
+       stopped: with XSPICE devices ngspice lowers trtol to 1, and each 10 MHz cycle costs
+       about 0.2 s. The 20-sample threshold bench now runs the bias, multiplier, shaper,
+       discriminator and trim DAC with the logic, the copy capacitors at x, for 242 us, with
+       no 0.5 ms wait; the drift has its own whole-channel bench, nominal at each corner.
+     - @@C2
+   * - C3
+     - The 500 kOhm filter resistors of VREF and VBL gave 15.2% of the output noise power at
+       tt on the drawn front end (noise_breakdown bench).
+     - moderate
+     - Each filter is now 2 MOhm in four pieces with 3 pF. The references give 2.63, 2.82
+       and 2.33% at tt, ss_cold and ff_hot (`signoff sim signoff/channel.toml
+       noise_breakdown --corner tt,ss_cold,ff_hot`, 2026-12-20); the table by block is in
+       the Design notes.
+     - noise_breakdown bench, judged by no row; ENC rows of the noise bench
+   * - C4
+     - The trim range covered 2.4 sigma of the untrimmed offset at ss_cold.
+     - moderate
+     - The calibration bench prints the untrimmed flip by block. Over 10 samples at tt the
+       multiplier gave a sigma of 429 e-, the shaper 436 e-, the vbls follower 216 e- and
+       the discriminator 154 e-, for 528 e- in all against a range of 1,728 e- (3.3 sigma).
+       The follower's pair went from 48/2 to 96/2 (167 e- at ss_cold over 12 samples). A
+       trim unit of 62.5 nA gave a range of 2,323 e- at ss_cold but a half LSB of 75 e-, over
+       the 71 e- the threshold allows, so the unit is 56 nA. Not met: the multiplier's and
+       the shaper's offsets, with systematic parts of +260 and +190 e- at ss_cold, are next.
+     - calibration bench, row trim_range (sigma at most 480 e-), pending. @@C4
+   * - C5
+     - The untrimmed error was one rising ramp 12 to 36 us after power-up, with the
+       comparator's delay and the settling of C1 in it.
+     - minor
+     - The threshold bench powers up with cal_en low and takes the untrimmed flip as the mean
+       of a rising and a falling ramp at 5 mV/us, 16 to 56 us after power-up, where the
+       baseline of these blocks has settled.
+     - calibration bench, figure untrimmed_e
+   * - C6
+     - Peaking leaves the window at crossed corners: 431 ns for ff at 70 C and 1.62 V with
+       high R and C, 230 ns for ss at 0 C and 1.98 V with low R and C.
+     - serious
+     - Not fixed. Four of the six crossings leave 240 to 400 ns; the RC corner moves the
+       peaking by some +35% and -26%, more than the window allows even with ideal
+       amplifiers. With the same RC corner, temperature and supply, ff devices give 32 ns
+       more than ss devices (431.3 against 399.3 ns); that share was not traced. The plan's
+       fallback, a 2-bit capacitor trim of the shaper timed against the clock at start-up,
+       is not built.
+     - `make crossed`, recorded in doc/runs/crossed.txt; row peaking_crossed of
+       signoff/crossed/crossed.toml, pending

@@ -56,11 +56,16 @@ The whole channel at typical, with its figures (calibration from a supply ramp, 
 
     make channel
 
-The tests: the Tcl measurement suite, then the whole sign-off of every configuration in `signoff/` (now `signoff/channel.toml`):
+The drawn front end, built from its Magic scripts into `build/layout/`, and its pictures in `doc/`:
+
+    make layout
+    make plots
+
+The tests: the Tcl measurement suite, then the whole sign-off of every configuration in `signoff/` (`signoff/channel.toml` and `signoff/front_end.toml`):
 
     make test
 
-`make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners and record them under `doc/runs/`.
+Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off.
 
 ## Tools
 
@@ -71,8 +76,10 @@ The tests: the Tcl measurement suite, then the whole sign-off of every configura
 | Icarus Verilog 13 | builds `rtl/calibration.sv` for d_cosim (`make logic`) |
 | Tcl 8.6 with tcltest | measurements (`tcl/measure`), bench post steps (`tcl/post`), tests (`tests/`) |
 | SKY130A PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells at the logic boundary |
+| Magic 8.3 | draws the front end from the kit's device generators (`layout/*.tcl`), and extracts it for signoff |
+| netgen and KLayout | LVS and DRC inside signoff; KLayout's Python module (`$PYTHON_EXE`) renders the pictures (`layout/plot.py`) |
 
-`.ci/run` installs what is missing, builds the logic, and runs `make test`.
+`.ci/run` installs what is missing, builds the logic and the layout, and runs `make test`.
 
 ## Blocks
 
@@ -86,7 +93,19 @@ The tests: the Tcl measurement suite, then the whole sign-off of every configura
 | trim_dac | `spice/trim_dac.spice` | sign-magnitude current DAC, 1, 2, 4 and 8 units and a half unit | 0.80 uA |
 | bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 23.3 uA |
 
-The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20); together they are 117.5 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic through sky130_fd_sc_hd__buf_2 cells at every crossing. Schematics carry wire-load estimates until the blocks are drawn.
+The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, before the front end was drawn); together they were 117.5 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other four blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
+
+## Layout
+
+The front end is drawn by one Magic script a cell under `layout/`, from the kit's device generators, with every wire drawn explicitly. `make layout` builds `build/layout/CELL.gds`; `make plots` renders `doc/layout_CELL.png`.
+
+| cell | area | matching |
+|---|---|---|
+| csa | 2,592 um2 | input pair as one 10-finger device, dummy AABBBBAA dummy; sinks and their mirror references in a stacked array whose rows swap sides, with shorted dummy rows at both ends; cascode and mirror pairs mirrored about one axis |
+| scfet_array | 6,083 um2 | the nine MIM capacitors in a 5 by 5 grid with Cf at the centre, the eight copies around it and a ring of 16 shorted dummies; the nine SCFET pairs in a 5 by 5 grid the same way; the 85-unit replica in its own well on vtop |
+| multiplier | 7,244 um2 | input pair and sinks as 10-finger devices, dummy AABBBBAA dummy; R2 as six 210 um high-poly bars joined at alternate ends with a dummy bar on each side |
+
+`signoff/front_end.toml` (kind analog) judges the three cells: DRC in KLayout's deck and Magic's full rules, LVS by Magic and netgen, extraction, and one row on each cell (csa_stability, tail_50pa, multiplier_stability) at the three corners on the extracted netlists. Its benches include the schematics of the blocks it does not list. Its layout fault drops one via of the csa script, which LVS catches.
 
 ### Pins
 
@@ -104,7 +123,7 @@ The currents are each block's own supply branch at rest with 50 pA of leakage, f
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 8 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled, and keeps the VREF and VBL filters bypassed. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.39, 1.50 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 2 to 33 e- of the baseline once the supply is up (`make slow-ramp`, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 75 us after the supply passes 90%.
 
@@ -120,12 +139,14 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | pulse | 18,000 e- | peaking_ns |
 | linearity | eight charges, 4,500 to 36,000 e-, best-fit line | inl_pct |
 | tail | 36,000 e- at 0 and 50 pA | residual_0pa_pct, residual_50pa_pct |
-| calibration | whole channel with 20 mismatch samples a corner: a calibration with cal_en low, then one with cal_en high, threshold ramps 0.5 ms after done at the baseline and with s held 0.3 V low, and the noise deck for the search spread | error_e, untrimmed_e, trim_code, search_spread_e |
+| calibration | 20 mismatch samples a corner of the blocks that set and judge the threshold (bias, multiplier with the copy capacitors at x, shaper, discriminator, trim DAC, the logic): a power-up with cal_en low and ramps up and down at code 0, a search started by cal_en, ramps at the baseline and with s held 0.3 V low; and the noise deck of the whole chain for the gain and the search spread | error_e, untrimmed_e and its part from each block, trim_code, range_e, search_spread_e |
+| drift | whole channel at each corner: calibration at power-up, the flip point right after done and 0.5 ms later | drift_e |
 | startup | whole channel from a 5 us supply ramp, charges under and over a 3,000 e- threshold | done_us, hit_errors |
 | channel | whole channel at tt, charges from 1,000 to 36,000 e- on 50 pA | hit_errors, supply_mw |
 | csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network | pm_deg |
 | bias_start | 1 us and 1 ms supply ramps | settle_us, ok_vdd |
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
+| noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
 
 The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes.
