@@ -69,18 +69,19 @@ crossed: logic layout | doc/runs
 	done
 	signoff sim --out build/signoff/crossed_calibration -j 4 signoff/crossed/crossed.toml calibration --corner $(CROSSED) --samples 0 | tee -a doc/runs/crossed.txt
 
-# CPU of each bench of the sign-off at its corners and samples, one bench at a time
+# CPU of each bench of the sign-off at its corners and samples, one bench at a time; a run that misses
+# a row exits non-zero, which the record shows, and the timing goes on
 CPU_BENCHES := noise pulse linearity tail drift startup channel csa_loop multiplier_loop shaper_loop bias_start calibration
 
 cpu: logic layout | doc/runs
 	@echo "# written by make cpu on $$(date -u +%F) with $$(nproc) cores: bench, user and system CPU in s, wall in s" > doc/runs/cpu.txt
 	for bench in $(CPU_BENCHES); do \
 		/usr/bin/time -f "channel $$bench %U %S %e" -a -o doc/runs/cpu.txt \
-			signoff sim --out build/signoff/cpu_$$bench -j 4 $(CONFIG) $$bench --corner tt,ss_cold,ff_hot > /dev/null; \
+			signoff sim --out build/signoff/cpu_$$bench -j 4 $(CONFIG) $$bench --corner tt,ss_cold,ff_hot > /dev/null || true; \
 	done
 	for bench in csa_loop tail multiplier_loop; do \
 		/usr/bin/time -f "front_end $$bench %U %S %e" -a -o doc/runs/cpu.txt \
-			signoff sim --out build/signoff/cpu_fe_$$bench -j 4 signoff/front_end.toml $$bench --corner tt,ss_cold,ff_hot > /dev/null; \
+			signoff sim --out build/signoff/cpu_fe_$$bench -j 4 signoff/front_end.toml $$bench --corner tt,ss_cold,ff_hot > /dev/null || true; \
 	done
 	cat doc/runs/cpu.txt
 

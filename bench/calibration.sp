@@ -16,10 +16,10 @@ vclock_second clock_source clock_first pulse(0 {vdd} 58.05u 1n 1n 49n 100n 115)
 rclock clock_source clk 50
 
 * threshold under vbl: untrimmed ramps up and down at 5 mV/us, trimmed ramps at 1 mV/us,
-* then the same at 3 mV/us with s held low
+* then the same at 5 mV/us with s held low
 vsetting setting 0 pwl(0 0.05 16u 0.05 36u -0.05 56u 0.05
 + 72u 0.01 92u -0.01 112u 0.01
-+ 122u 0.40 182u 0.22 242u 0.40)
++ 122u 0.45 182u 0.15 242u 0.45)
 
 * 96 nA into x from 114 us holds s about 0.3 V under its baseline, as 12 nA out of the csa input would
 iheld 0 x pwl(0 0 114u 0 116u 96n)

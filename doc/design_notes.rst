@@ -59,6 +59,14 @@ Follower of the SCFET gate too wide
     about 10 us of power-up at tt. hold is now released 48 clocks after reset, not 8, so node a
     is preset while the gate is at rest.
 
+Search against a moving vbl
+    When a search started, cal switched the discriminator's threshold node from vth to the
+    filtered vbl, and the charge on that node moved vbl by up to 1 mV, which the 2 MOhm and
+    3 pF filter took some 6 us to restore; the votes then saw the offset up to 0.7 LSB low.
+    Comparing with the unfiltered string node instead left the search at power-up 1 mV off,
+    because the filtered vbl still lagged the string. The filters are now bypassed while cal
+    is high, so during a search vbl is the string node itself.
+
 References pulled under ground at power-up
     In the whole-channel benches the references started near -0.6 V. The threshold
     generator of the fixture kept vth 30 mV or more under vbl while the supply was zero,
@@ -79,6 +87,17 @@ vbls offset
 
 Signal chain
 ------------
+
+Untrimmed offset against the trim range
+    The trim range covered 3.3 sigma of the untrimmed offset at tt over 10 samples, with the
+    calibration bench's parts by block: multiplier 429 e-, shaper 436 e-, vbls follower
+    216 e- and discriminator 154 e- of sigma. The follower's pair went from 48/2 to 96/2.
+    A trim unit of 62.5 nA in place of 50 nA widened the range to 2,323 e- at ss_cold but
+    made half an LSB 75 e- there, over the 71 e- that the 150 e- limit leaves, so the unit
+    is 56 nA (18 reference units). This is not enough: in the `.ci/run` of 2026-12-20 the
+    range covered 2.7 to 3.5 sigma, and the multiplier gave 404 to 574 e- of the sigma.
+    Its input pair cannot grow much, because its gate capacitance adds to the copies' at x
+    and raises the multiplier's noise gain.
 
 Peaking at ss_cold over 400 ns
     In the pulse bench the first whole chain peaked at 353 ns at tt and 435 ns at ss_cold. R2 was 1.74 MOhm so

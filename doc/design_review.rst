@@ -164,14 +164,21 @@ change it caused, and what still stands open.
        0.42/1, so both mirrors settle within about 5 us. The input sink is one 0.42/18 unit,
        whose chain of nine units had inner nodes that settled in 100 us. The SCFET gate
        follower is 10 um wide, so the replica loop settles in some 8 us, and hold lasts 48
-       clocks. The reference filters stay bypassed while hold is high, because the string
-       still moves for some 3 us after bias_ok. The search bias is not closed: the nominal
-       sample at tt keeps code 0 for an untrimmed flip of -97 e- and ends at -74 e-, so the
-       votes see some 35 e- less offset than the ramps. A check of the search at DC, code by
-       code, was tried as a DC sweep and took too long (Design notes, Benches).
+       clocks. The reference filters stay bypassed while cal is high: the string still moves
+       for some 3 us after bias_ok, and when a search starts the discriminator's threshold
+       node, switched from vth to vbl, moved the filtered vbl by up to 1 mV for the 6 us of
+       the filter, so the votes saw up to 0.7 LSB less offset than the ramps (at the crossing
+       ff_high_rc_hot an untrimmed -153 e- stayed at code 0 and ended at -118 e-; with the
+       bypass it takes code -1 and ends at +33 e-, `signoff sim
+       signoff/crossed/crossed.toml calibration --samples 0`, 2026-12-20). Longer settling
+       before the votes (8 clocks in place of 4) changed nothing there. A check of the search
+       at DC, code by code, was tried as a DC sweep and took too long (Design notes,
+       Benches).
      - drift bench, whole channel at every corner: row threshold_drift, the flip 0.5 ms
        after done less the one right after it, at most 30 e-; calibration bench, row
-       threshold_error_mean (stretch) for the mean trimmed error. @@C1
+       threshold_error_mean (stretch) for the mean trimmed error. In the `.ci/run` of
+       2026-12-20 the drift was -0.6, -1.5 and -0.3 e- at tt, ss_cold and ff_hot, and the
+       mean trimmed error -13.1, -4.3 and -20.9 e-.
    * - C2
      - CI would take over 150 minutes on 2 cores: the calibration bench was 270 of 312
        CPU-minutes.
@@ -200,8 +207,10 @@ change it caused, and what still stands open.
        The follower's pair went from 48/2 to 96/2 (167 e- at ss_cold over 12 samples). A
        trim unit of 62.5 nA gave a range of 2,323 e- at ss_cold but a half LSB of 75 e-, over
        the 71 e- the threshold allows, so the unit is 56 nA. Not met: the multiplier's and
-       the shaper's offsets, with systematic parts of +260 and +190 e- at ss_cold, are next.
-     - calibration bench, row trim_range (sigma at most 480 e-), pending. @@C4
+       the shaper's offsets are next. In the `.ci/run` of 2026-12-20 the untrimmed sigma was
+       649, 767 and 550 e- at tt, ss_cold and ff_hot against mean ranges of 1,975, 2,079 and
+       1,928 e- (3.0, 2.7 and 3.5 sigma); the multiplier gave 479, 574 and 404 e- of it.
+     - calibration bench, row trim_range (sigma at most 480 e-), pending
    * - C5
      - The untrimmed error was one rising ramp 12 to 36 us after power-up, with the
        comparator's delay and the settling of C1 in it.

@@ -1,6 +1,6 @@
 * bias: beta multiplier, references, replica currents and bias_ok
 
-.subckt bias vref vbl vbls vtop ivg iin ib_csa ib_mult ib_shaper ib_disc ib_trim bias_ok hold vdd vss
+.subckt bias vref vbl vbls vtop ivg iin ib_csa ib_mult ib_shaper ib_disc ib_trim bias_ok cal vdd vss
 
 * beta multiplier in weak inversion, 1 uA
 XMN1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion at 1 uA so the current follows kT/q over rb
@@ -32,12 +32,13 @@ XRS3 vref_raw string_foot vss sky130_fd_pr__res_high_po w=0.35 l=44 ; puts vref 
 XMSD string_foot string_foot vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, its falling vgs flattens the string over temperature
 XCT vtop vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds vtop while the hold switch charges node a
 
-* quiet references, filters bypassed until bias_ok and while the logic holds the csa, because the
-* string still moves for some 3 us after bias_ok and the filters settle with 6 us
+* quiet references, filters bypassed until bias_ok and while cal is high: the string still moves for
+* some 3 us after bias_ok, the filters settle with 6 us, and the discriminator's threshold node, switched
+* from vth to vbl when a search starts, moved the filtered vbl by up to 1 mV
 XMF1 nor_mid references_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor gate
-XMF2 filters_nor hold nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor gate
+XMF2 filters_nor cal nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; nor gate
 XMF3 filters_nor references_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor gate
-XMF4 filters_nor hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor gate
+XMF4 filters_nor cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor gate
 XMF5 filters_hold filters_nor vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverter
 XMF6 filters_hold filters_nor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter
 * 2 MOhm and 3 pF leave the filters' resistors under 2% of the output noise; 500 kOhm and 2 pF left 15%

@@ -12,43 +12,33 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
  [bias] --> currents, vref, vbl, vbls, vtop, vg, Ib, bias_ok --> [calibration logic] <-- clk, cal_en
 ```
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic at tt (1.8 V, 27 C), from `signoff sim signoff/channel.toml BENCH --corner tt` with the bench of the last column, run on 2026-12-20 on the design of this README's commit. Calibration figures span the bench's 20 mismatch samples. The figures at ss_cold and ff_hot are printed by `make test`; their ranges over the three corners, from the `.ci/run` of 2026-12-20 on the schematic, follow the table at tt.
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit c7951ee, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator and trim DAC as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
-| quantity | limit | at tt | bench |
-|---|---|---|---|
-| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 126 and 141 e- rms | noise |
-| gain at s | | 10.63 uV/e- | pulse |
-| peaking time, 18,000 e- | 240 to 400 ns | 315 ns | pulse |
-| peak nonlinearity, 4,500 to 36,000 e- | at most 1% of full scale | 0.032% | linearity |
-| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% of peak | 0.014% and 0.014% | tail |
-| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 130 e-, 3 of 20 samples over 80 e- | calibration |
-| threshold error before trim | reported | -984 to +1,241 e-, sigma 702 e- | calibration |
-| trim code | -15 to +15 | -11 to +12 | calibration |
-| search spread from the shaper noise | reported | 68 e- rms | calibration |
-| calibration done after the supply reaches 90% | at most 20 us | 12.3 us | startup |
-| missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | startup |
-| missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | channel |
-| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.211 mW | channel |
-| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 114, 90 and 75 deg | csa_loop, multiplier_loop, shaper_loop |
-| bias current within 5% after the supply reaches 90%, 1 us and 1 ms ramps | at most 5 us | 0.95 us | bias_start |
-| supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | bias_start |
+| quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
+|---|---|---|---|---|
+| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 127.7 and 143.3 e- rms | 125.3 to 146.4 e- rms (ss_cold, 70 C) | noise |
+| gain at s | | 9.61 uV/e- | 8.5 to 10.9 uV/e- | pulse, calibration |
+| peaking time, 18,000 e- | 240 to 400 ns | 318.6 ns | 256.7 to 391.3 ns | pulse |
+| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.031% | 0.019 to 0.069% | linearity |
+| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.011 and 0.020% | up to 0.044% (ss_cold, 50 pA) | tail |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 87.2 e- | 7.5 to 110.1 e-, 7 of 60 samples over 80 e- | calibration |
+| mean trimmed error at the baseline | stretch -30 to 30 e- | -13.1 e- | -20.9 to -4.3 e- | calibration |
+| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.6 e- | -1.5 to -0.3 e- | drift |
+| untrimmed threshold, sigma | at most 480 e- (pending) | 649 e- | 550 to 767 e- | calibration |
+| trim range, 15.5 LSB | | 1,975 e- mean | 1,928 to 2,079 e- mean | calibration |
+| trim code | -15 to +15 | -10 to +12 | -12 to +13 | calibration |
+| search spread from the shaper noise | | 64 e- rms | | calibration |
+| calibration done after the supply reaches 90% | at most 20 us | 15.9 us | 15.1 to 17.0 us | startup |
+| missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | 0 | startup |
+| missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | | channel |
+| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.212 mW | | channel |
+| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 79.1, 82.1 and 73.4 deg | 79.1 to 83.4, 73.2 to 87.1 and 73.4 to 75.3 deg | csa_loop, multiplier_loop, shaper_loop |
+| bias current within 5% after the supply reaches 90% | at most 5 us | 0.92 us | up to 1.06 us | bias_start |
+| supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.36 to 1.56 V | bias_start |
 
-| row | limit | tt, ss_cold and ff_hot | worst at |
-|---|---|---|---|
-| ENC, 0 and 70 C | at most 300 e- rms | 121.7 to 146.9 e- rms | ss_cold, 70 C |
-| peaking time | 240 to 400 ns | 253.4 to 387.3 ns | ss_cold |
-| nonlinearity | at most 1% | 0.018 to 0.092% | ff_hot |
-| tail at 0 and 50 pA | at most 1% | 0.0002 to 0.108% | ss_cold |
-| threshold error, 20 samples a corner | at most 150 e- | 4.1 to 130.5 e-, 17 of 60 over the stretch 80 e- | tt, sample 1 |
-| calibration done | at most 20 us | 11.05 to 13.75 us | ss_cold |
-| hits after start-up | 0 | 0 | |
-| phase margin, csa, multiplier and shaper | at least 60 deg | 108.4 to 117.8, 80.0 to 96.4 and 74.9 to 75.5 deg | ff_hot, ff_hot, tt |
-| bias settling | at most 5 us | 0 to 1.18 us | ss_cold |
-| bias_ok supply | 1.30 to 1.60 V | 1.369 to 1.561 V | ss_cold |
-
-The stretch threshold error of 80 e- is missed. The baseline still moves after the search: sample 1 keeps code 0 with an error of +42 e- before trim, taken on a ramp 12 to 36 us after power-up, and -130 e- at the measurement 0.5 ms after done. The bias mirrors and the SCFET gate are still settling during the search (Design review of the channel plan, Review of the first circuit, C1).
+The untrimmed offset is larger than a quarter of the trim range at every corner: the range covers 3.0, 2.7 and 3.5 sigma at tt, ss_cold and ff_hot, so about 0.3 to 0.7% of channels would not trim (row trim_range, pending). Over the 20 samples the multiplier gives a sigma of 404 to 574 e- of it, the shaper and the discriminator 217 to 288 e- each, and the vbls follower 105 to 141 e-. The stretch threshold error of 80 e- is missed in 7 of 60 samples; the residual is half an LSB, 62 to 67 e- over the corners (the mean LSB of the samples over the corner's gain), plus the search spread. At crossed corners the peaking leaves its window (`make crossed`, pending); see Design review, Review of the first circuit.
 
 ## Commands
 
@@ -123,7 +113,7 @@ The front end is drawn by one Magic script a cell under `layout/`, from the kit'
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled, and keeps the VREF and VBL filters bypassed. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. The VREF and VBL filters stay bypassed while cal is high, through the hold and the search. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.39, 1.50 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 2 to 33 e- of the baseline once the supply is up (`make slow-ramp`, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 75 us after the supply passes 90%.
 
