@@ -94,8 +94,9 @@ Untrimmed offset against the trim range
     216 e- and discriminator 154 e- of sigma. The follower's pair went from 48/2 to 96/2.
     A trim unit of 62.5 nA in place of 50 nA widened the range to 2,323 e- at ss_cold but
     made half an LSB 75 e- there, over the 71 e- that the 150 e- limit leaves, so the unit
-    is 56 nA (18 reference units). This is not enough: in the `.ci/run` of 2026-12-20 the
-    range covered 2.7 to 3.5 sigma, and the multiplier gave 404 to 574 e- of the sigma.
+    is 56 nA (18 reference units). This is not enough: in the `.ci/run` of 2026-12-20 on
+    commit f31f381 the range covered 2.7 to 3.5 sigma, and the multiplier gave 404 to 573 e-
+    of the sigma.
     Its input pair cannot grow much, because its gate capacitance adds to the copies' at x
     and raises the multiplier's noise gain.
 
@@ -208,6 +209,13 @@ Flip points by DC sweep
     A DC sweep of the threshold through the discriminator's flip needed gmin stepping at
     most points and took over 10 minutes for four sweeps, longer than the transient ramps.
     The untrimmed flip is taken from ramps up and down after power-up, with cal_en low.
+
+Whole-channel runs on the drawn front end
+    With the extracted csa, scfet_array and multiplier the first 25 us of the channel deck
+    at tt took 143 s of CPU, against 60 s with the three as schematics (2026-12-20), over the
+    plan's budget of 60 s. The extracted coupling capacitances make the matrix denser. CI
+    stays within its own budgets (17.2 minutes and 124.8 CPU-minutes on 8 cores), and this
+    budget is left missed.
 
 Control-language traps
     In a .control block '>' redirects output to a file, so "let seen = peak > level" wrote a

@@ -125,8 +125,9 @@ Second review
      - serious
      - done falls as soon as a search starts. The beam must be off from power-up or from the
        rise of cal_en until done, as the README's Calibration section says.
-     - `make beam-on`, recorded in doc/runs/beam_on.txt: codes of -15, -15 and +8 and errors
-       of 1,373, 1,500 and 960 e- at tt, ss_cold and ff_hot, which is why the rule stands
+     - `make beam-on`, recorded in doc/runs/beam_on.txt (2026-12-20, circuit of commit
+       f31f381): code -15 and errors of 1,707, 1,829 and 1,643 e- at tt, ss_cold and ff_hot,
+       which is why the rule stands
    * - S4
      - The direction of the half unit was open, and the natural reading leaves 1.5 LSB.
      - serious
@@ -177,8 +178,8 @@ change it caused, and what still stands open.
      - drift bench, whole channel at every corner: row threshold_drift, the flip 0.5 ms
        after done less the one right after it, at most 30 e-; calibration bench, row
        threshold_error_mean (stretch) for the mean trimmed error. In the `.ci/run` of
-       2026-12-20 the drift was -0.6, -1.5 and -0.3 e- at tt, ss_cold and ff_hot, and the
-       mean trimmed error -13.1, -4.3 and -20.9 e-.
+       2026-12-20 on commit f31f381 the drift was -0.6, -0.9 and -0.0 e- at tt, ss_cold and
+       ff_hot, and the mean trimmed error -0.7, +8.2 and +9.8 e-.
    * - C2
      - CI would take over 150 minutes on 2 cores: the calibration bench was 270 of 312
        CPU-minutes.
@@ -188,7 +189,10 @@ change it caused, and what still stands open.
        about 0.2 s. The 20-sample threshold bench now runs the bias, multiplier, shaper,
        discriminator and trim DAC with the logic, the copy capacitors at x, for 242 us, with
        no 0.5 ms wait; the drift has its own whole-channel bench, nominal at each corner.
-     - @@C2
+     - `.ci/run` of 2026-12-20 on commit f31f381: 123.1 CPU-minutes of user time and 1.7 of
+       system time, 17.2 minutes on 8 cores, so about 62 minutes on 2; `make cpu`, recorded
+       in doc/runs/cpu.txt, gives the CPU of every bench, with the calibration bench at three
+       quarters of the whole (README, Run times)
    * - C3
      - The 500 kOhm filter resistors of VREF and VBL gave 15.2% of the output noise power at
        tt on the drawn front end (noise_breakdown bench).
@@ -207,9 +211,10 @@ change it caused, and what still stands open.
        The follower's pair went from 48/2 to 96/2 (167 e- at ss_cold over 12 samples). A
        trim unit of 62.5 nA gave a range of 2,323 e- at ss_cold but a half LSB of 75 e-, over
        the 71 e- the threshold allows, so the unit is 56 nA. Not met: the multiplier's and
-       the shaper's offsets are next. In the `.ci/run` of 2026-12-20 the untrimmed sigma was
-       649, 767 and 550 e- at tt, ss_cold and ff_hot against mean ranges of 1,975, 2,079 and
-       1,928 e- (3.0, 2.7 and 3.5 sigma); the multiplier gave 479, 574 and 404 e- of it.
+       the shaper's offsets are next. In the `.ci/run` of 2026-12-20 on commit f31f381 the
+       untrimmed sigma was 649, 766 and 550 e- at tt, ss_cold and ff_hot against mean ranges
+       of 1,974, 2,090 and 1,904 e- (3.0, 2.7 and 3.5 sigma); the multiplier gave 479, 573
+       and 404 e- of it.
      - calibration bench, row trim_range (sigma at most 480 e-), pending
    * - C5
      - The untrimmed error was one rising ramp 12 to 36 us after power-up, with the
@@ -223,10 +228,12 @@ change it caused, and what still stands open.
      - Peaking leaves the window at crossed corners: 431 ns for ff at 70 C and 1.62 V with
        high R and C, 230 ns for ss at 0 C and 1.98 V with low R and C.
      - serious
-     - Not fixed. Four of the six crossings leave 240 to 400 ns; the RC corner moves the
+     - Not fixed. Four of the six crossings leave 240 to 400 ns (431.2 and 421.2 ns for ff
+       with high R and C, 229.5 and 236.3 ns for ss with low R and C); the RC corner moves the
        peaking by some +35% and -26%, more than the window allows even with ideal
        amplifiers. With the same RC corner, temperature and supply, ff devices give 32 ns
-       more than ss devices (431.3 against 399.3 ns); that share was not traced. The plan's
+       more than ss devices (431.2 against 399.3 ns); that share was not traced. Every
+       other row that the crossings were run on was met there, the calibration too. The plan's
        fallback, a 2-bit capacitor trim of the shaper timed against the clock at start-up,
        is not built.
      - `make crossed`, recorded in doc/runs/crossed.txt; row peaking_crossed of

@@ -14,7 +14,7 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit c7951ee, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator and trim DAC as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit f31f381, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator and trim DAC as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
@@ -23,12 +23,12 @@ Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (comm
 | peaking time, 18,000 e- | 240 to 400 ns | 318.6 ns | 256.7 to 391.3 ns | pulse |
 | peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.031% | 0.019 to 0.069% | linearity |
 | distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.011 and 0.020% | up to 0.044% (ss_cold, 50 pA) | tail |
-| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 87.2 e- | 7.5 to 110.1 e-, 7 of 60 samples over 80 e- | calibration |
-| mean trimmed error at the baseline | stretch -30 to 30 e- | -13.1 e- | -20.9 to -4.3 e- | calibration |
-| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.6 e- | -1.5 to -0.3 e- | drift |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 91.4 e- | 8.1 to 125.5 e-, 6 of 60 samples over 80 e- | calibration |
+| mean trimmed error at the baseline | stretch -30 to 30 e- | -0.7 e- | -0.7 to +9.8 e- | calibration |
+| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.6 e- | -0.9 to -0.0 e- | drift |
 | untrimmed threshold, sigma | at most 480 e- (pending) | 649 e- | 550 to 767 e- | calibration |
-| trim range, 15.5 LSB | | 1,975 e- mean | 1,928 to 2,079 e- mean | calibration |
-| trim code | -15 to +15 | -10 to +12 | -12 to +13 | calibration |
+| trim range, 15.5 LSB | | 1,974 e- mean | 1,904 to 2,090 e- mean | calibration |
+| trim code | -15 to +15 | -11 to +11 | -12 to +13 | calibration |
 | search spread from the shaper noise | | 64 e- rms | | calibration |
 | calibration done after the supply reaches 90% | at most 20 us | 15.9 us | 15.1 to 17.0 us | startup |
 | missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | 0 | startup |
@@ -38,7 +38,7 @@ Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (comm
 | bias current within 5% after the supply reaches 90% | at most 5 us | 0.92 us | up to 1.06 us | bias_start |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.36 to 1.56 V | bias_start |
 
-The untrimmed offset is larger than a quarter of the trim range at every corner: the range covers 3.0, 2.7 and 3.5 sigma at tt, ss_cold and ff_hot, so about 0.3 to 0.7% of channels would not trim (row trim_range, pending). Over the 20 samples the multiplier gives a sigma of 404 to 574 e- of it, the shaper and the discriminator 217 to 288 e- each, and the vbls follower 105 to 141 e-. The stretch threshold error of 80 e- is missed in 7 of 60 samples; the residual is half an LSB, 62 to 67 e- over the corners (the mean LSB of the samples over the corner's gain), plus the search spread. At crossed corners the peaking leaves its window (`make crossed`, pending); see Design review, Review of the first circuit.
+The untrimmed offset is larger than a quarter of the trim range at every corner: the range covers 3.0, 2.7 and 3.5 sigma at tt, ss_cold and ff_hot, so about 0.3 to 0.7% of channels would not trim (row trim_range, pending). Over the 20 samples the multiplier gives a sigma of 404 to 573 e- of it, the shaper and the discriminator 217 to 288 e- each, and the vbls follower 105 to 141 e-. The stretch threshold error of 80 e- is missed in 6 of 60 samples, each at its error with s held 0.3 V low, which lies some 22 e- below the error at the baseline; the residual is half an LSB, 62 to 68 e- over the corners (the mean LSB of the samples over the corner's gain), plus the search spread. At crossed corners the peaking leaves its window (`make crossed`, pending); see Design review, Review of the first circuit.
 
 ## Commands
 
@@ -117,7 +117,7 @@ bias_ok holds the logic in reset, with hold high, until the bias current runs an
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.39, 1.50 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 2 to 33 e- of the baseline once the supply is up (`make slow-ramp`, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 75 us after the supply passes 90%.
 
-The photon beam must be off from power-up, or from the rise of cal_en, until done: pulses during the search pull the code to one end of its range. At 1 Mcount/s of 18,000 e- photons the codes were -15, -15 and +8 at tt, ss_cold and ff_hot, with threshold errors of 960 to 1,500 e- (`make beam-on`, recorded in `doc/runs/beam_on.txt`).
+The photon beam must be off from power-up, or from the rise of cal_en, until done: pulses during the search pull the code to one end of its range. At 1 Mcount/s of 18,000 e- photons the code was -15 at tt, ss_cold and ff_hot, with threshold errors of 1,643 to 1,829 e- (`make beam-on` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/beam_on.txt`).
 
 ## Verification
 
@@ -145,26 +145,29 @@ Open items, rows not met yet and parts not built yet, are listed in `signoff/pen
 
 ## Run times
 
-Times on this machine (8 cores of an AMD EPYC), as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU time per run grows with the load on the machine: the first 25 us of the channel bench (supply ramp and calibration) took 42 s beside one other run and 96 s beside six.
+Times on this machine (8 cores of an AMD EPYC), as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine.
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
-| `.ci/run` on a clean clone with an empty HOME, 2026-12-20 | 74 min user and 1 min system | 9.5 min | none |
-| calibration bench within that run, 60 runs at three corners | | 9.3 min | the rest of the sign-off |
-| calibration at tt, 20 samples, `-j 3` | 43 min (130 s a sample) | 15.9 min | about five other runs |
-| startup at tt | 92 s | 93 s | about six other runs |
-| channel at tt | 72 s | 73 s | about six other runs |
-| channel at tt | 49 s | 50 s | one other run |
-| first 25 us of the channel bench at tt | 42 s | 43 s | one other run |
-| linearity at tt | 41 s | 41 s | about six other runs |
-| tail at tt | 18 s | 18 s | about six other runs |
-| noise at tt, 0 and 70 C | 12 s | 7 s | about six other runs |
-| pulse at tt | 7 s | 7 s | about six other runs |
-| csa_loop, multiplier_loop, shaper_loop, bias_start at tt | 3 to 5 s each | 4 to 5 s each | about six other runs |
-| currents at tt | 6 s | 6 s | about six other runs |
-| `make slow-ramp`, three corners | 47 min | 20 min | up to three other runs |
-| `make beam-on`, three corners | 8.5 min | 3.1 min | three other runs |
+| `.ci/run` on a clean clone with an empty HOME, commit f31f381, 2026-12-20 | 123.1 min user and 1.7 min system | 17.2 min | none |
+| `.ci/run` on a clean clone with an empty HOME, commit c7951ee, 2026-12-20 | 126 min user and 1.7 min system | 17.5 min | none |
 
-In a calibration run at tt, 80% of the CPU goes to the 60 us that hold the two searches, where the 10 MHz clock sets the time step; the 0.5 ms wait and the threshold ramps after it take the rest (a sample run to 60 us and to its end, 80 and 99 s).
+CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit c7951ee (recorded in `doc/runs/cpu.txt`), at tt, ss_cold and ff_hot with the bench's samples, four runs at a time, with `make crossed` running beside it:
 
-Every design budget of the run times is met: a whole-channel 25 us transient within 60 s of CPU (42 s), the calibration bench within 15 minutes on 8 cores (9.3 min), and the whole of CI within 30 minutes on 8 cores (9.5 min) and 150 CPU-minutes (75). On 2 cores the same CPU would need about 38 minutes of CI's 120.
+| bench | runs | CPU | CPU a run |
+|---|---|---|---|
+| calibration | 60 | 5,478 s | 91 s |
+| channel | 3 (CI runs tt only) | 446 s | 149 s |
+| drift | 3 | 436 s | 145 s |
+| startup | 3 | 428 s | 143 s |
+| linearity | 3 | 344 s | 115 s |
+| tail | 3 | 140 s | 47 s |
+| noise, at 0 and 70 C | 6 | 88 s | 15 s |
+| pulse | 3 | 46 s | 15 s |
+| csa_loop, multiplier_loop, shaper_loop | 3 each | 16 s each | 5 s |
+| bias_start | 3 | 6 s | 2 s |
+| front_end: csa_loop, tail, multiplier_loop | 3 each | 18, 83 and 18 s | 6, 28 and 6 s |
+
+The calibration bench is three quarters of CI's CPU. In one of its runs the first 16 us, the power-up with its 125 clocks, take 41 s and the search 30 s; the same 16 us with the clock stopped take 6 s. ngspice lowers trtol to 1 when XSPICE devices are present, so each 10 MHz cycle costs about 0.2 s whatever the rest of the circuit does.
+
+The budgets of CI are met: the whole of CI took 17.2 minutes on 8 cores and 124.8 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 62 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in that CI run, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; alone at four runs a time it took 23.5 minutes of wall time, with `make crossed` beside it.
