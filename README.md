@@ -85,18 +85,6 @@ Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make b
 
 The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, before the front end was drawn); together they were 117.5 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other four blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
 
-## Layout
-
-The front end is drawn by one Magic script a cell under `layout/`, from the kit's device generators, with every wire drawn explicitly. `make layout` builds `build/layout/CELL.gds`; `make plots` renders `doc/layout_CELL.png`.
-
-| cell | area | matching |
-|---|---|---|
-| csa | 2,592 um2 | input pair as one 10-finger device, dummy AABBBBAA dummy; sinks and their mirror references in a stacked array whose rows swap sides, with shorted dummy rows at both ends; cascode and mirror pairs mirrored about one axis |
-| scfet_array | 6,083 um2 | the nine MIM capacitors in a 5 by 5 grid with Cf at the centre, the eight copies around it and a ring of 16 shorted dummies; the nine SCFET pairs in a 5 by 5 grid the same way; the 85-unit replica in its own well on vtop |
-| multiplier | 7,244 um2 | input pair and sinks as 10-finger devices, dummy AABBBBAA dummy; R2 as six 210 um high-poly bars joined at alternate ends with a dummy bar on each side |
-
-`signoff/front_end.toml` (kind analog) judges the three cells: DRC in KLayout's deck and Magic's full rules, LVS by Magic and netgen, extraction, and one row on each cell (csa_stability, tail_50pa, multiplier_stability) at the three corners on the extracted netlists. Its benches include the schematics of the blocks it does not list. Its layout fault drops one via of the csa script, which LVS catches.
-
 ### Pins
 
 | pin | direction | function |
@@ -111,9 +99,21 @@ The front end is drawn by one Magic script a cell under `layout/`, from the kit'
 | done | out | high once the calibration has ended; it falls when a new search starts |
 | trim[4:0] | out | trim code: trim4 the sign, trim3 to trim0 the magnitude |
 
+## Layout
+
+The front end is drawn by one Magic script a cell under `layout/`, from the kit's device generators, with every wire drawn explicitly. `make layout` builds `build/layout/CELL.gds`; `make plots` renders `doc/layout_CELL.png`.
+
+| cell | area | matching |
+|---|---|---|
+| csa | 2,592 um2 | input pair as one 10-finger device, dummy AABBBBAA dummy; sinks and their mirror references in a stacked array whose rows swap sides, with shorted dummy rows at both ends; cascode and mirror pairs mirrored about one axis |
+| scfet_array | 6,083 um2 | the nine MIM capacitors in a 5 by 5 grid with Cf at the centre, the eight copies around it and a ring of 16 shorted dummies; the nine SCFET pairs in a 5 by 5 grid the same way; the 85-unit replica in its own well on vtop |
+| multiplier | 7,472 um2 | input pair and sinks as 10-finger devices, dummy AABBBBAA dummy; R2 as six 210 um high-poly bars joined at alternate ends with a dummy bar on each side |
+
+`signoff/front_end.toml` (kind analog) judges the three cells: DRC in KLayout's deck and Magic's full rules, LVS by Magic and netgen, extraction, and one row on each cell (csa_stability, tail_50pa, multiplier_stability) at the three corners on the extracted netlists. Its benches include the schematics of the blocks it does not list. Its layout fault drops one via of the csa script, which LVS catches.
+
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. The VREF and VBL filters stay bypassed while cal is high, through the hold and the search. It then sets cal, which connects the threshold node to vbl and turns on the half unit, and waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. cal is high from reset until the search ends: it connects the threshold node to vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.39, 1.50 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 2 to 33 e- of the baseline once the supply is up (`make slow-ramp`, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 75 us after the supply passes 90%.
 
