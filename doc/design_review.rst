@@ -107,10 +107,10 @@ Second review
        the drop of a PMOS diode over VBL, about 1.5 V, and then a 2 us timer. The logic holds
        hold high while in reset.
      - bias_start bench (figure ok_vdd, row supply_detect); `make slow-ramp`, recorded in
-       doc/runs/slow_ramp.txt: done at 1.58, 1.50 and 1.39 V of supply at ss_cold, tt and
-       ff_hot, and threshold errors of 2, 33 and 12 e- 0.5 ms after the ramp. At ss_cold the
-       detector sits above 90% of the 1.62 V supply, so on this ramp done comes 75 us after
-       the 90% point; the row calibration_time is taken on the startup bench's 5 us ramp.
+       doc/runs/slow_ramp.txt (2026-12-20, circuit of commit f31f381): done at 1.58, 1.52
+       and 1.42 V of supply at ss_cold, tt and ff_hot, and threshold errors of 1, 17 and
+       51 e- 0.5 ms after the ramp. At ss_cold the detector sits above 90% of the 1.62 V
+       supply, so on this ramp done comes 79 us after the 90% point; the row calibration_time is taken on the startup bench's 5 us ramp.
    * - S2
      - The threshold error was measured only with s at its baseline, where the trim was made.
      - serious
