@@ -5,7 +5,7 @@ set wave [waves $plot]
 
 set pulse [charge_run $plot v(xchannel.xchain.s)]
 set gain [expr {[dict get $pulse amplitude] / [dict get $pulse electrons]}]
-set error [expr {0.5 * ([flip $wave 520e-6 570e-6 rising] + [flip $wave 570e-6 620e-6 falling])}]
+set error [flip_mean $wave 520e-6 570e-6 620e-6]
 
 figure trim_code [trim_code $wave 500e-6]
 figure gain_uv_per_e [expr {$gain * 1e6}]

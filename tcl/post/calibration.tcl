@@ -14,10 +14,10 @@ set done [measure::crossing $times [dict get $wave done] $half 0 16e-6 rising]
 
 # each flip is the mean of a rising and a falling ramp, which cancels the comparator's delay:
 # untrimmed at code 0 after power-up, trimmed at the baseline, and trimmed with s held low less the shift of s
-set untrimmed [expr {0.5 * ([flip $wave 16e-6 36e-6 rising] + [flip $wave 36e-6 56e-6 falling])}]
-set baseline_error [expr {0.5 * ([flip $wave 72e-6 92e-6 rising] + [flip $wave 92e-6 112e-6 falling])}]
+set untrimmed [flip_mean $wave 16e-6 36e-6 56e-6]
+set baseline_error [flip_mean $wave 72e-6 92e-6 112e-6]
 set shift [expr {[average $wave s 150e-6 170e-6] - [average $wave s 104e-6 112e-6]}]
-set low_error [expr {0.5 * ([flip $wave 122e-6 182e-6 rising] + [flip $wave 182e-6 242e-6 falling]) - $shift}]
+set low_error [expr {[flip_mean $wave 122e-6 182e-6 242e-6] - $shift}]
 
 set code [trim_code $wave 113e-6]
 

@@ -54,6 +54,11 @@ proc flip {waves from to direction} {
     expr {[measure::value_at $times [dict get $waves vth] $time] - [measure::value_at $times [dict get $waves vbl] $time]}
 }
 
+# flip of a ramp up and of the ramp down after it; their mean cancels the comparator's delay
+proc flip_mean {waves from middle to} {
+    expr {0.5 * ([flip $waves $from $middle rising] + [flip $waves $middle $to falling])}
+}
+
 proc average {waves name from to} {
     expr {[measure::integral [dict get $waves time] [dict get $waves $name] $from $to] / ($to - $from)}
 }

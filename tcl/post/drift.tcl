@@ -11,8 +11,8 @@ set gain [expr {[dict get $pulse amplitude] / [dict get $pulse electrons]}]
 set done [measure::crossing $times [dict get $wave done] [measure::value_at $times [dict get $wave half] 20e-6] 0 24e-6 rising]
 
 # each flip point is the mean of a rising and a falling ramp, which cancels the comparator's delay
-set early [expr {0.5 * ([flip $wave 24e-6 44e-6 rising] + [flip $wave 44e-6 64e-6 falling])}]
-set late [expr {0.5 * ([flip $wave 524e-6 544e-6 rising] + [flip $wave 544e-6 564e-6 falling])}]
+set early [flip_mean $wave 24e-6 44e-6 64e-6]
+set late [flip_mean $wave 524e-6 544e-6 564e-6]
 
 figure done_us [expr {$done * 1e6}]
 figure gain_uv_per_e [expr {$gain * 1e6}]

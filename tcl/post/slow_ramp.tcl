@@ -11,8 +11,7 @@ set done [measure::crossing $times [dict get $wave done] [expr {0.5 * $supply}] 
 
 set pulse [charge_run $plot v(xchannel.xchain.s)]
 set gain [expr {[dict get $pulse amplitude] / [dict get $pulse electrons]}]
-set error [expr {0.5 * ([flip $wave [expr {$ramp_end + 500e-6}] [expr {$ramp_end + 520e-6}] rising]
-                        + [flip $wave [expr {$ramp_end + 520e-6}] [expr {$ramp_end + 540e-6}] falling])}]
+set error [flip_mean $wave [expr {$ramp_end + 500e-6}] [expr {$ramp_end + 520e-6}] [expr {$ramp_end + 540e-6}]]
 
 figure done_us [expr {($done - $ninety) * 1e6}]
 figure done_supply_v [measure::value_at $times [dict get $wave vdd] $done]
