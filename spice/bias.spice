@@ -41,7 +41,7 @@ XMF3 filters_nor references_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 XMF4 filters_nor cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nor gate
 XMF5 filters_hold filters_nor vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; inverter
 XMF6 filters_hold filters_nor vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; inverter
-* 2 MOhm and 3 pF leave the filters' resistors under 2% of the output noise; 500 kOhm and 2 pF left 15%
+* 2 MOhm and 3 pF leave the filters' resistors under 3% of the output noise; 500 kOhm and 2 pF left 15%
 XRFR1 vref_raw vref_f1 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; one of four 500 kOhm pieces
 XRFR2 vref_f1 vref_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFR3 vref_f2 vref_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
@@ -72,7 +72,7 @@ XMR7 nano_mid1 nref nano_mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 
 XMR8 nano_mid2 nref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; series unit
 XMR3 nano nano vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; turns the nano current round
 XMR4 pico nano vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr3
-XMR5 pico pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; short units keep the gate area on pico small, so it settles in about 2 us at 2 nA
+XMR5 pico pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; short units keep the gate area on pico to a fifth of 0.42/4 units', so 2 nA settles it in a few us
 * nano held low until the supply and current are up, so both mirrors settle from the side where their diodes are fast
 XMRK nano settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start kick
 XMR1 ivg pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr5, the vg replica current
