@@ -13,10 +13,10 @@ set devices {
     xnca    sky130_fd_pr__nfet_01v8       0.5   0.5  1
     xncb1   sky130_fd_pr__nfet_01v8       0.5   20   1
     xncb2   sky130_fd_pr__nfet_01v8       0.5   20   1
-    xpair   sky130_fd_pr__pfet_01v8_lvt   8     1.5  10
+    xpair   sky130_fd_pr__pfet_01v8_lvt   32    1.5  10
     xtail   sky130_fd_pr__pfet_01v8       2     1    6
-    xpt1    sky130_fd_pr__pfet_01v8_lvt   1     2    1
-    xpt2    sky130_fd_pr__pfet_01v8_lvt   1     2    1
+    xpt1    sky130_fd_pr__pfet_01v8_lvt   1     4    1
+    xpt2    sky130_fd_pr__pfet_01v8_lvt   1     4    1
     xpc1    sky130_fd_pr__pfet_01v8       4     0.5  1
     xpc2    sky130_fd_pr__pfet_01v8       4     0.5  1
     xsrc    sky130_fd_pr__pfet_01v8       2     1    3
@@ -30,13 +30,15 @@ set devices {
 #   name    generator                         w      l      bars
 set passives {
     xr2     sky130_fd_pr__res_high_po_0p35    0.35   210    8
-    xrz     sky130_fd_pr__res_high_po_0p35    0.35   35.3   1
+    xrz     sky130_fd_pr__res_high_po_0p35    0.35   130    1
     xcf2    sky130_fd_pr__cap_mim_m3_1        8.71   8.71   -
     xcc     sky130_fd_pr__cap_mim_m3_1        7.2    7.2    -
 }
 
 # channel tracks, bottom up
-set tracks {ib fold2 fold1 ncas stage mirror m pbias pcas top1 top2 tail}
+# m runs last, away from pbias and mirror: its swing coupled into those high-impedance nodes
+# cost the loop 27 deg of phase margin at ff_hot
+set tracks {ib fold2 fold1 ncas stage mirror pbias pcas top1 top2 tail m}
 
 foreach {name generator w l nf} $devices {
     dict set size $name [dict create generator $generator w $w l $l nf $nf]
@@ -259,6 +261,9 @@ set x [place xnca $x $yn botc 0 viagb 100]
 set x [place xncb1 $x $yn botc 0 viagb 100]
 set x [place xncb2 $x $yn botc 0 viagb 100]
 
+# the row runs past the end of r2, so the vss rail goes on to the last ring
+rect m1 [expr {$r2right - 1}] [expr {$r2top - 0.115}] [right xncb2] [expr {$yn + 0.115}]
+
 # sinks: xsink1 on fingers 1 2 7 8, xsink2 on 3 4 5 6, so both share one centroid; fingers 0 and 9 are dummies
 foreach i {0 1 3 5 7 9 10} {rail xsink $i}
 pin xsink 2 fold1
@@ -313,7 +318,9 @@ link xncb1 1 xncb2 0
 rail xncb2 1
 gatepin xncb2 [finger xncb2 0] ncas
 
-# input pair: xin on fingers 1 2 7 8, xref on 3 4 5 6, common centroid; fingers 0 and 9 are dummies on tail
+# input pair: xin on fingers 1 2 7 8, xref on 3 4 5 6, common centroid; fingers 0 and 9 are dummies on tail.
+# The pair's threshold mismatch is most of the channel's untrimmed offset, so a linear gradient across
+# the pair must cancel, and the dummies give the outer fingers the same neighbours as the inner ones.
 place xpair 20 $yp viagl 100 viagr 100
 set ymid [mid xpair]
 hline m3 $ymid [left xpair] [right xpair] 0.38
