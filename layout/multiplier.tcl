@@ -13,10 +13,10 @@ set devices {
     xnca    sky130_fd_pr__nfet_01v8       0.5   0.5  1
     xncb1   sky130_fd_pr__nfet_01v8       0.5   20   1
     xncb2   sky130_fd_pr__nfet_01v8       0.5   20   1
-    xpair   sky130_fd_pr__pfet_01v8_lvt   32    1.5  10
+    xpair   sky130_fd_pr__pfet_01v8_lvt   48    1.5  10
     xtail   sky130_fd_pr__pfet_01v8       2     1    6
-    xpt1    sky130_fd_pr__pfet_01v8_lvt   1     4    1
-    xpt2    sky130_fd_pr__pfet_01v8_lvt   1     4    1
+    xpt1    sky130_fd_pr__pfet_01v8_lvt   1.5   6    1
+    xpt2    sky130_fd_pr__pfet_01v8_lvt   1.5   6    1
     xpc1    sky130_fd_pr__pfet_01v8       4     0.5  1
     xpc2    sky130_fd_pr__pfet_01v8       4     0.5  1
     xsrc    sky130_fd_pr__pfet_01v8       2     1    3
@@ -30,9 +30,9 @@ set devices {
 #   name    generator                         w      l      bars
 set passives {
     xr2     sky130_fd_pr__res_high_po_0p35    0.35   210    8
-    xrz     sky130_fd_pr__res_high_po_0p35    0.35   130    1
+    xrz     sky130_fd_pr__res_high_po_0p35    0.35   200    1
     xcf2    sky130_fd_pr__cap_mim_m3_1        8.71   8.71   -
-    xcc     sky130_fd_pr__cap_mim_m3_1        7.2    7.2    -
+    xcc     sky130_fd_pr__cap_mim_m3_1        6.2    6.2    -
 }
 
 # channel tracks, bottom up
