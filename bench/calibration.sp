@@ -1,7 +1,7 @@
 * calibration: threshold error before and after calibration, at the baseline and 0.3 V under it
 
 .include threshold_fixture.spice
-xcontrol clk cal_en hit bias_ok trim4 trim3 trim2 trim1 trim0 cal hold done vdd 0 control
+xcontrol clk cal_en hit elapsed bias_ok trim4 trim3 trim2 trim1 trim0 cal hold done peaking1 peaking0 timing vdd 0 control
 
 * supply in 2 us; cal_en low at power-up, so the untrimmed flip is taken at code 0, then high from 58 us
 vsupply supply 0 pwl(0 0 2u {vdd})

@@ -8,13 +8,14 @@
 .include ../spice/shaper.spice
 .include ../spice/discriminator.spice
 .include ../spice/trim_dac.spice
+.include ../spice/rc_timer.spice
 .include ../spice/chain.spice
 
 * supply through the package
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-xchain in vth vbl hold cal trim4 trim3 trim2 trim1 trim0 hit bias_ok vdd 0 chain
+xchain in vth vbl hold cal trim4 trim3 trim2 trim1 trim0 peaking1 peaking0 timing elapsed hit bias_ok vdd 0 chain
 
 * pixel: 150 fF with its leakage
 xdetector in 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

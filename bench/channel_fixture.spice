@@ -8,6 +8,7 @@
 .include ../spice/shaper.spice
 .include ../spice/discriminator.spice
 .include ../spice/trim_dac.spice
+.include ../spice/rc_timer.spice
 .include ../spice/channel.spice
 
 xchannel in vth vbl clk cal_en hit done trim4 trim3 trim2 trim1 trim0 vdd 0 channel

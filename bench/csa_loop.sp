@@ -12,7 +12,7 @@
 vsupply vdd 0 {vdd}
 
 * references and block currents from the bias cell
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim bias_ok cal vdd 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd 0 bias
 
 * pixel and hold released through its driver impedance
 xdetector in 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -27,7 +27,7 @@ xarray in a x vg vtop vdd 0 scfet_array
 xmultiplier x vbl m m ib_mult vdd 0 multiplier
 
 * shaper on m, and the discriminator with its trim dac on s, controls through their driver impedance
-xshaper m vbls s s ib_shaper vdd 0 shaper
+xshaper m vbls s s peaking1 peaking0 ib_shaper vdd 0 shaper
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd 0 discriminator
 xtrim trim4 trim3 trim2 trim1 trim0 cal trim_p trim_n ib_trim vdd 0 trim_dac
 rcal control cal 1k
@@ -36,6 +36,8 @@ rtrim3 control trim3 1k
 rtrim2 control trim2 1k
 rtrim1 control trim1 1k
 rtrim0 control trim0 1k
+rpeaking1 control peaking1 1k
+rpeaking0 vdd peaking0 1k
 bthreshold threshold 0 v=v(vbl)-0.03
 rthreshold threshold vth 10k
 

@@ -8,6 +8,7 @@
 .include ../spice/shaper.spice
 .include ../spice/discriminator.spice
 .include ../spice/trim_dac.spice
+.include ../spice/rc_timer.spice
 .include ../spice/chain.spice
 
 * supply in 2 us through the package
@@ -22,18 +23,21 @@ vmultiplier_supply vdd vdd_multiplier 0
 vshaper_supply vdd vdd_shaper 0
 vdiscriminator_supply vdd vdd_discriminator 0
 vtrim_supply vdd vdd_trim 0
+vtimer_supply vdd vdd_timer 0
 vlogic_supply vdd vdd_logic 0
 
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim bias_ok cal vdd_bias 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd_bias 0 bias
 xcsa in vref vtop a hold ib_csa vdd_csa 0 csa
 xarray in a x vg vtop vdd_array 0 scfet_array
 xmultiplier x vbl m m ib_mult vdd_multiplier 0 multiplier
-xshaper m vbls s s ib_shaper vdd_shaper 0 shaper
+xshaper m vbls s s peaking1 peaking0 ib_shaper vdd_shaper 0 shaper
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd_discriminator 0 discriminator
 xtrim trim4 trim3 trim2 trim1 trim0 cal trim_p trim_n ib_trim vdd_trim 0 trim_dac
+xtimer timing elapsed ib_timer vdd_timer 0 rc_timer
 
-* the logic's input buffers on hit and bias_ok
+* the logic's input buffers on hit, elapsed and bias_ok
 xbuf_hit hit 0 0 vdd_logic vdd_logic hit_b sky130_fd_sc_hd__buf_2
+xbuf_elapsed elapsed 0 0 vdd_logic vdd_logic elapsed_b sky130_fd_sc_hd__buf_2
 xbuf_reset bias_ok 0 0 vdd_logic vdd_logic reset_b sky130_fd_sc_hd__buf_2
 
 * wire load estimates, as in the chain
@@ -50,12 +54,13 @@ ileak in 0 50p
 
 * controls as after calibration, threshold 30 mV under vbl
 .include held_controls.spice
+.include held_code.spice
 
 .option method=gear
 
 .control
 save vdd i(vbias_supply) i(vcsa_supply) i(varray_supply) i(vmultiplier_supply) i(vshaper_supply)
-+ i(vdiscriminator_supply) i(vtrim_supply) i(vlogic_supply) i(vsupply)
++ i(vdiscriminator_supply) i(vtrim_supply) i(vtimer_supply) i(vlogic_supply) i(vsupply)
 tran 10n 20u 0 50n
 meas tran bias_current avg i(vbias_supply) from=15u to=20u
 meas tran csa_current avg i(vcsa_supply) from=15u to=20u
@@ -64,6 +69,7 @@ meas tran multiplier_current avg i(vmultiplier_supply) from=15u to=20u
 meas tran shaper_current avg i(vshaper_supply) from=15u to=20u
 meas tran discriminator_current avg i(vdiscriminator_supply) from=15u to=20u
 meas tran trim_dac_current avg i(vtrim_supply) from=15u to=20u
+meas tran rc_timer_current avg i(vtimer_supply) from=15u to=20u
 meas tran logic_current avg i(vlogic_supply) from=15u to=20u
 meas tran supply_current avg i(vsupply) from=15u to=20u
 
@@ -81,6 +87,8 @@ let discriminator_ua = discriminator_current * 1e6
 echo "discriminator_ua = $&discriminator_ua"
 let trim_dac_ua = trim_dac_current * 1e6
 echo "trim_dac_ua = $&trim_dac_ua"
+let rc_timer_ua = rc_timer_current * 1e6
+echo "rc_timer_ua = $&rc_timer_ua"
 let logic_ua = logic_current * 1e6
 echo "logic_ua = $&logic_ua"
 let supply_ua = -supply_current * 1e6

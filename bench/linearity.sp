@@ -2,6 +2,7 @@
 
 .param leak=0
 .include chain_fixture.spice
+.include held_code.spice
 
 vtest charge_source 0 pwl(0 0 1u 0 1.005u -0.1)
 

@@ -2,6 +2,7 @@
 
 .param leak=50p
 .include chain_fixture.spice
+.include held_code.spice
 
 * shot noise of the leakage, from a diode carrying the same current
 ishot 0 shot {leak}

@@ -3,7 +3,7 @@
 vsupply vdd 0 {vdd}
 
 * references and block currents from the bias cell
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim bias_ok cal vdd 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd 0 bias
 
 * pixel and hold released through its driver impedance
 xdetector in 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
@@ -16,7 +16,7 @@ xarray in a x vg vtop vdd 0 scfet_array
 xmultiplier x vbl m m ib_mult vdd 0 multiplier
 
 * shaper, its loop opened between the amplifier output and the network
-xshaper m vbls s feedback ib_shaper vdd 0 shaper
+xshaper m vbls s feedback peaking1 peaking0 ib_shaper vdd 0 shaper
 vprobe feedback s dc 0 ac 1
 iprobe 0 feedback dc 0 ac 0
 
@@ -31,6 +31,8 @@ rtrim3 control trim3 1k
 rtrim2 control trim2 1k
 rtrim1 control trim1 1k
 rtrim0 control trim0 1k
+rpeaking1 control peaking1 1k
+rpeaking0 vdd peaking0 1k
 bthreshold threshold 0 v=v(vbl)-0.03
 rthreshold threshold vth 10k
 

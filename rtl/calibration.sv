@@ -5,14 +5,23 @@ module calibration (
     input  logic       rst_n,
     input  logic       cal_en,
     input  logic       hit,
+    input  logic       elapsed,
     output logic [4:0] trim,
     output logic       cal,
     output logic       hold,
-    output logic       done
+    output logic       done,
+    output logic [1:0] peaking,
+    output logic       timing
 );
 
   localparam int HOLD_CLOCKS = 48;
   localparam int WAIT_CLOCKS = 32;
+
+  // shaper capacitor code from the replica's count: the longer the count, the more capacitance is switched out
+  localparam logic [1:0] TYPICAL_CODE = 2'd1;
+  localparam int SHORT_COUNT = 28;
+  localparam int MIDDLE_COUNT = 33;
+  localparam int LONG_COUNT = 44;
 
   // votes within a bit: 4 settling clocks and the 2 of the synchroniser, then 3 clocks apart
   localparam int FIRST_VOTE = 6;
@@ -34,15 +43,17 @@ module calibration (
     else {reset_sync, reset_meta} <= {reset_meta, 1'b1};
 
   // asynchronous inputs
-  logic hit_meta, hit_sync, enable_meta, enable_sync, enable_last;
+  logic hit_meta, hit_sync, enable_meta, enable_sync, enable_last, elapsed_meta, elapsed_sync;
 
   always_ff @(posedge clk or negedge reset_sync)
     if (!reset_sync) begin
       {hit_sync, hit_meta} <= 2'b00;
       {enable_last, enable_sync, enable_meta} <= 3'b000;
+      {elapsed_sync, elapsed_meta} <= 2'b00;
     end else begin
       {hit_sync, hit_meta} <= {hit_meta, hit};
       {enable_last, enable_sync, enable_meta} <= {enable_sync, enable_meta, cal_en};
+      {elapsed_sync, elapsed_meta} <= {elapsed_meta, elapsed};
     end
 
   wire enable_rise = enable_sync && !enable_last;
@@ -108,6 +119,34 @@ module calibration (
           end
         end
       endcase
+    end
+
+  // replica timing during HOLDING; the code is kept until the next reset, whatever a search does.
+  // The code is 0 from reset, every capacitor in, as before the reset: a capacitor switched out keeps
+  // the network's charge, while one switched in draws it from the network and upsets the baseline.
+  logic measured;
+
+  always_ff @(posedge clk or negedge reset_sync)
+    if (!reset_sync) begin
+      timing <= 1'b0;
+      measured <= 1'b0;
+      peaking <= 2'd0;
+    end else if (state == HOLDING && !measured) begin
+      if (timing && elapsed_sync) begin
+        timing <= 1'b0;
+        measured <= 1'b1;
+        if (count < SHORT_COUNT) peaking <= 2'd0;
+        else if (count < MIDDLE_COUNT) peaking <= 2'd1;
+        else if (count < LONG_COUNT) peaking <= 2'd2;
+        else peaking <= 2'd3;
+      end else if (count == HOLD_CLOCKS - 1) begin
+        // a replica that never ends its count gets the typical code
+        timing <= 1'b0;
+        measured <= 1'b1;
+        peaking <= TYPICAL_CODE;
+      end else begin
+        timing <= 1'b1;
+      end
     end
 
   // outputs

@@ -1,6 +1,6 @@
 * bias: beta multiplier, references, replica currents and bias_ok
 
-.subckt bias vref vbl vbls vtop ivg iin ib_csa ib_mult ib_shaper ib_disc ib_trim bias_ok cal vdd vss
+.subckt bias vref vbl vbls vtop ivg iin ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd vss
 
 * beta multiplier in weak inversion, 1 uA
 XMN1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion at 1 uA so the current follows kT/q over rb
@@ -23,6 +23,7 @@ XMO2 ib_mult pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=3
 XMO3 ib_shaper pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 uA
 XMO4 ib_disc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 uA
 XMO5 ib_trim pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 uA
+XMO7 ib_timer pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 uA
 
 * reference string: a diode for the falling part, resistors for the rising part
 XMO6 vtop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2 uA into the string

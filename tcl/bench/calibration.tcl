@@ -63,7 +63,7 @@ proc simulate {name} {
     }
 }
 
-set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac}
+set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac rc_timer}
 
 cd $run
 simulate noise
