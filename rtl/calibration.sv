@@ -19,6 +19,7 @@ module calibration (
 
   // shaper capacitor code from the replica's count: the longer the count, the more capacitance is switched out
   localparam logic [1:0] TYPICAL_CODE = 2'd1;
+  // counts 23 to 25 with low R and C, 31 at tt, 34 to 40 with high R and C
   localparam int SHORT_COUNT = 28;
   localparam int MIDDLE_COUNT = 33;
   localparam int LONG_COUNT = 44;
