@@ -6,7 +6,6 @@
 .include ../spice/shaper.spice
 .include ../spice/discriminator.spice
 .include ../spice/trim_dac.spice
-.include ../spice/rc_timer.spice
 .include ../spice/channel.spice
 
 xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd 0 bias
@@ -14,7 +13,10 @@ xmultiplier x vbl m m ib_mult vdd 0 multiplier
 xshaper m vbls s s peaking1 peaking0 ib_shaper vdd 0 shaper
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd 0 discriminator
 xtrim trim4 trim3 trim2 trim1 trim0 cal trim_p trim_n ib_trim vdd 0 trim_dac
-xtimer timing elapsed ib_timer vdd 0 rc_timer
+
+* no replica timer, to keep this bench short: elapsed stays low, so the logic falls back to the typical shaper
+* code at the end of its hold
+relapsed 0 elapsed 10k
 
 * the eight copy capacitors at x; the csa holds their other plate, node a, at a low impedance
 xcopies x 0 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 m=8

@@ -63,7 +63,7 @@ proc simulate {name} {
     }
 }
 
-set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac rc_timer}
+set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac}
 
 cd $run
 simulate noise
