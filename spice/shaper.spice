@@ -23,7 +23,7 @@ XRG2 gain_g1 gain_g2 vss sky130_fd_pr__res_high_po w=0.35 l=26 ; unit
 XRG3 gain_g2 gain_g3 vss sky130_fd_pr__res_high_po w=0.35 l=26 ; unit
 XRG4 gain_g3 gain_g4 vss sky130_fd_pr__res_high_po w=0.35 l=26 ; unit
 XRG5 gain_g4 vbls vss sky130_fd_pr__res_high_po w=0.35 l=26 ; unit
-XCF feedback minus sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 ; 320 fF, lowers the noise gain above the band, large against the input pair capacitance
+XCF feedback minus sky130_fd_pr__cap_mim_m3_1 w=12.49 l=12.49 ; 320 fF, lowers the noise gain above the band
 
 * bias
 XMNB ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA, holds ib near 0.64 V
@@ -33,11 +33,11 @@ XRP pbias pgate vss sky130_fd_pr__res_high_po w=0.35 l=200 ; 200 kOhm, keeps the
 XCP pgate vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF, 0.2 us with xrp, returned to vss so that the mirrors start fully on at power-up
 
 * input stage
-XMT tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 12 uA
-XM1 mirror minus tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; lvt for headroom at ss_cold, large area for offset
-XM2 stage1 plus tail tail sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; equal to xm1
-XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; long for offset and 1/f noise
-XM4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; equal to xm3
+XMT tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 16 uA, restores the loop bandwidth that the pair capacitance takes
+XM1 mirror minus tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; lvt for headroom at ss_cold, area for offset; larger slows the peaking at ss_cold past 400 ns
+XM2 stage1 plus tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; equal to xm1
+XM3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; area for offset and 1/f noise, w/l holds its vgs at that of xm5
+XM4 stage1 mirror vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; equal to xm3
 
 * output stage
 XM5 s stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; its gate sits near the mirror voltage at 20 uA, little systematic offset
