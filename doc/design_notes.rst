@@ -94,19 +94,96 @@ Untrimmed offset against the trim range
     216 e- and discriminator 154 e- of sigma. The follower's pair went from 48/2 to 96/2.
     A trim unit of 62.5 nA in place of 50 nA widened the range to 2,323 e- at ss_cold but
     made half an LSB 75 e- there, over the 71 e- that the 150 e- limit leaves, so the unit
-    is 56 nA (18 reference units). This is not enough: in the `.ci/run` of 2026-12-20 on
-    commit f31f381 the range covered 2.7 to 3.5 sigma, and the multiplier gave 404 to 573 e-
-    of the sigma.
-    Its input pair cannot grow much, because its gate capacitance adds to the copies' at x
-    and raises the multiplier's noise gain.
+    is 56 nA (18 reference units). In the `.ci/run` of 2026-12-20 on commit f31f381 the
+    range still covered only 2.7 to 3.5 sigma, and the multiplier gave 404 to 573 e- of it.
+
+    The kit's mismatch coefficient of pfet_01v8_lvt is 10.9 mV um, against 5.9 for
+    pfet_01v8 and 3.4 for nfet_01v8, and every input pair on the path is lvt for headroom:
+    the multiplier's input sits at 0.70 V, where a pfet_01v8 needs about 1.05 V between gate
+    and source and an nfet_01v8 leaves its source at 0.1 to 0.18 V, with no room for a tail.
+    So each pair kept its device and grew, and the devices that reach the input through a
+    gm larger than the pair's were made longer or degenerated:
+
+    - multiplier: pair 32/1.5 to 192/1.5, top mirror 1/2 to 1.5/6. Over 200 mismatch
+      samples of its operating point alone the input offset fell from 2.49 to 1.10 mV.
+    - shaper: pair 80/2 to 240/2, mirror 8/4 to 20/8, tail 12 to 16 uA.
+    - discriminator: pair 60/2 to 88/2.8 at the same W/L, so the trim LSB stays; the lvt
+      diode loads and their copies, whose gm/Id was above the pair's, are w=20 units each
+      over 38 kOhm (about 60 mV); second-stage mirror 2/8 to 2.8/11.2.
+
+    The untrimmed sigma is now 380, 443 and 329 e- at tt, ss_cold and ff_hot against mean
+    ranges of 1,854, 2,001 and 1,872 e-, 4.5 to 5.7 sigma (`signoff run
+    signoff/channel.toml` on commit 82dcde9, 2026-12-20, 20 samples at each corner). The
+    calibration bench splits the sigma at ss_cold into multiplier 306 e-, shaper 198 e-,
+    vbls follower 175 e- and discriminator 96 e-. The larger multiplier pair adds some
+    390 fF at x, and ENC rose from 125 to 146 e- to 147 to 168 e- over the corners.
+
+Multiplier loop after the larger pair
+    With the 192/1.5 pair the drawn multiplier's phase margin fell to 58 deg at tt and
+    49 deg at ff_hot. The m track ran beside pbias along the whole channel and coupled
+    18 fF into it once the zero resistor grew; m is now the top track. The zero resistor is
+    230 kOhm and the Miller capacitor 82 fF, which gives 66 to 82 deg over the three corners.
+    The larger pair had also slowed the multiplier enough to take the peaking at ss_cold to
+    396 ns, and the smaller Miller capacitor brought it back to 388 ns. Longer top mirrors
+    cut their share of the offset further but raised ENC at tt and 70 C from 149.5 e-
+    (l = 2) to 159.9 e- (l = 8), so the mirror stops at l = 6.
+
+Shaper pair and peaking
+    At 240/2 the shaper's pair has about 1.1 pF of gate capacitance, which takes part of
+    the feedback that XCF gives. The loop's unity-gain frequency fell from 10 to 4.8 MHz and
+    the peaking at ss_cold rose to 407 ns. A 16 uA tail brings the loop back to 6.1 MHz and
+    the peaking to 397 ns with the capacitors of code 1. The shaper's phase margin is now
+    63 to 64 deg against 72 to 75 deg before.
+
+Slower flip of the degenerated discriminator
+    The degeneration of the loads raises the time constant of the load nodes by 1 + gmR.
+    Coming back from an overdrive of eight trim units to 0.5 mV the other way takes 705 ns,
+    against 416 ns before. On the 5 mV/us ramps with s held 0.3 V low the flip lies 28 to
+    51 e- under the flip at the baseline (means over 20 samples), against 13 e- before, so
+    the worst threshold error is now 122.9 e- of the 150 e- limit and the 80 e- stretch is
+    missed in 15 of the 60 samples. A lighter degeneration (w=10 units, 2/8 mirror) would
+    flip in some 504 ns for an offset near 1.6 mV in place of 1.35 mV; it was not run on the
+    benches.
+
+Linearity at ff_hot
+    The nonlinearity at ff_hot rose from 0.069% to 0.27% of full scale with the larger
+    shaper pair and tail (limit 1%). Its cause was not traced.
 
 Peaking at ss_cold over 400 ns
     In the pulse bench the first whole chain peaked at 353 ns at tt and 435 ns at ss_cold. R2 was 1.74 MOhm so
     that the decay at m, shortened by the poly's capacitance to the substrate, would be
     195 ns, and the csa and multiplier add some 70 ns of rise. Cf2 went from 130 to 157 fF
     with R2 at 1.44 MOhm, which also brought the gain from 11.6 to 10.6 uV/e-, and the
-    shaper's four capacitors were scaled by 0.8. The pulse bench now gives 314, 387 and
+    shaper's four capacitors were scaled by 0.8. The pulse bench then gave 314, 387 and
     253 ns at tt, ss_cold and ff_hot.
+
+Peaking at the crossed corners
+    The crossings of process, supply, temperature and the passives took the peaking to
+    431.2 ns for ff devices with high R and C and to 229.5 ns for ss devices with low R and
+    C. The RC products set most of that spread, and part of it is the multiplier's r2 and
+    cf2, which no shaper trim reaches. The shaper's four network capacitors are now half
+    fixed, with a half and a quarter switched out by a 2-bit code, so codes 0 to 3 give 1.25,
+    1, 0.75 and 0.5 of the old network, and code 1 is the old one. At start-up the logic
+    counts clocks while a replica (1 MOhm of res_high_po charging 2 pF) rises to 3/4 of the
+    supply, set by a divider of the same resistor, and sets the code from the count against
+    28, 33 and 44. The count was 31 at tt, 34 at ss_cold and 25 at ff_hot. The peaking is
+    321, 345 and 288 ns at tt, ss_cold and ff_hot (`signoff run signoff/channel.toml` on
+    commit 82dcde9, 2026-12-20), and 258.8 to 379.5 ns at the six crossings (`make crossed`,
+    same circuit and day), where the counts were 23 to 40.
+
+A capacitor switched in upset the baseline
+    A piece that is switched in starts with nothing across it and draws C times 0.7 V from
+    its node. The first trim switched pieces in at some corners, and s fell by up to 400 mV
+    and took about 1.5 us to return (ss_hot). A piece that is out is now shorted across by
+    a minimum nfet, so its free plate follows the node, and a piece is in while its bit is
+    low. The logic starts from code 0, which is also what its outputs read before reset, so
+    every code that the replica picks only switches pieces out and keeps the network's
+    charge.
+
+Shorts that moved the typical pulse
+    Shorts of 0.42/1 put 3.7 fF of channel capacitance on each network node while their
+    piece was out, and code 1 gave 320.7 ns and 170.3 mV against 318.6 ns and 173.0 mV for
+    the fixed capacitors. Minimum 0.42/0.15 shorts give 319.3 ns and 171.9 mV.
 
 Reference noise
     The 500 kOhm resistors of the VREF and VBL filters left about 15 nV/rtHz at 1 MHz by the
@@ -164,20 +241,25 @@ Reference noise
 Multiplier phase margin on the drawn cell
     The drawn multiplier gave 55.9 deg at ff_hot in the multiplier_loop bench, against
     76 deg for its schematic, because the wiring adds 14 to 24 fF on the fold, mirror and
-    stage nodes. The Miller capacitor went from 80 to 110 fF, which gives 73.8 to 87.3 deg
+    stage nodes. The Miller capacitor went from 80 to 110 fF, which gave 73.8 to 87.3 deg
     over the three corners on the extracted front end (`signoff run signoff/front_end.toml`,
-    2026-12-20).
+    2026-12-20), until the larger input pair (Multiplier loop after the larger pair).
 
 R2 in the model that the layout extracts
     Magic extracts a 0.35 um high-poly bar as sky130_fd_pr__res_high_po_0p35, whose
     resistance is 14% above the generic model's at w = 0.35 for the same length. The
-    multiplier's schematic now names that model, with 210 um pieces for R2 (1.41 MOhm) and
-    35.3 um for the zero resistor, so the schematic and the extracted cell agree.
+    multiplier's schematic now names that model, with 210 um pieces for R2 (1.41 MOhm), so the
+    schematic and the extracted cell agree; the zero resistor uses it too.
 
 Multiplier phase margin at ff_hot
     With the larger Cf2 the multiplier's feedback factor rose and its phase margin at ff_hot
-    fell to 58 deg. Its Miller capacitor went from 57 to 80 fF; the multiplier_loop bench
-    now gives 80 to 97 deg over the three corners.
+    fell to 58 deg. Its Miller capacitor went from 57 to 80 fF, and the multiplier_loop bench
+    then gave 80 to 97 deg over the three corners on the schematic.
+
+Multiplier vss rail after the longer zero resistor
+    The first LVS after the multiplier's zero resistor grew to 200 um found four bias
+    transistors joined to vss only through the substrate, because the nmos row now ran past
+    the end of the vss rail over r2. The rail now runs to the last guard ring.
 
 Benches
 -------
@@ -216,6 +298,20 @@ Whole-channel runs on the drawn front end
     plan's budget of 60 s. The extracted coupling capacitances make the matrix denser. CI
     stays within its own budgets (17.2 minutes and 124.8 CPU-minutes on 8 cores), and this
     budget is left missed.
+
+Logic left unknown in the pulse bench
+    The pulse bench first held the logic's reset low from time zero and released it before
+    any clock edge, so Icarus never saw a reset edge, the state stayed unknown and every
+    output read low. The bench now gives one clock edge before it releases the reset; in
+    the channel the clock already runs while the bias starts.
+
+The replica timer and the CPU of the benches
+    With d_cosim in the deck ngspice forces trtol to 1, so the 3 to 4 us of replica timing
+    before the test charge took the pulse bench from about 15 s to 61 s of CPU a corner.
+    The calibration bench took 20% more CPU with the timer in its fixture, so it leaves the
+    timer out and holds elapsed low: its logic falls back to code 1 at the end of the hold,
+    which sets capacitors only and not the baseline that bench measures. The channel
+    benches run the real timer.
 
 Control-language traps
     In a .control block '>' redirects output to a file, so "let seen = peak > level" wrote a

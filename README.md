@@ -14,31 +14,35 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit f31f381, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator and trim DAC as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-20 on commit 82dcde9, with the circuit that CI ran (Run times), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
-| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 127.7 and 143.3 e- rms | 125.3 to 146.4 e- rms (ss_cold, 70 C) | noise |
-| gain at s | | 9.61 uV/e- | 8.5 to 10.9 uV/e- | pulse, calibration |
-| peaking time, 18,000 e- | 240 to 400 ns | 318.6 ns | 256.7 to 391.3 ns | pulse |
-| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.031% | 0.019 to 0.069% | linearity |
-| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.011 and 0.020% | up to 0.044% (ss_cold, 50 pA) | tail |
-| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 91.4 e- | 8.1 to 125.5 e-, 6 of 60 samples over 80 e- | calibration |
-| mean trimmed error at the baseline | stretch -30 to 30 e- | -0.7 e- | -0.7 to +9.8 e- | calibration |
-| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.6 e- | -0.9 to -0.0 e- | drift |
-| untrimmed threshold, sigma | at most 480 e- (pending) | 649 e- | 550 to 767 e- | calibration |
-| trim range, 15.5 LSB | | 1,974 e- mean | 1,904 to 2,090 e- mean | calibration |
-| trim code | -15 to +15 | -11 to +11 | -12 to +13 | calibration |
-| search spread from the shaper noise | | 64 e- rms | | calibration |
+| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 147.1 and 163.5 e- rms | 147.1 to 167.5 e- rms (ff_hot, 70 C) | noise |
+| shaper code from the replica timer (count of clocks) | | 1 (31) | 2 (34) at ss_cold, 0 (25) at ff_hot | pulse |
+| gain at s, with the code the timer sets | | 9.61 uV/e- | 9.61 to 9.74 uV/e- | pulse |
+| gain at s, code 1 held | | 9.66 uV/e- | 8.52 to 10.86 uV/e- | linearity, calibration |
+| peaking time, 18,000 e- | 240 to 400 ns | 321.4 ns | 288.5 to 345.4 ns | pulse |
+| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.070% | 0.031 to 0.270% | linearity |
+| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.005 and 0.004% | up to 0.019% (ss_cold, 50 pA) | tail |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 122.9 e- | 20.7 to 122.9 e-, 15 of 60 samples over 80 e- | calibration |
+| mean trimmed error at the baseline | stretch -30 to 30 e- | -1.6 e- | -1.6 to +4.3 e- | calibration |
+| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.4 e- | -0.9 to -0.3 e- | drift |
+| untrimmed threshold, sigma | at most 480 e- | 380 e- | 329 to 443 e- | calibration |
+| trim range, 15.5 LSB | | 1,854 e- mean | 1,854 to 2,001 e- mean | calibration |
+| trim code | -15 to +15 | -4 to +4 | -5 to +6 | calibration |
+| search spread from the shaper noise | | 74 e- rms | 74 to 83 e- rms | calibration |
 | calibration done after the supply reaches 90% | at most 20 us | 15.9 us | 15.1 to 17.0 us | startup |
 | missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | 0 | startup |
 | missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | | channel |
-| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.212 mW | | channel |
-| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 79.1, 82.1 and 73.4 deg | 79.1 to 83.4, 73.2 to 87.1 and 73.4 to 75.3 deg | csa_loop, multiplier_loop, shaper_loop |
-| bias current within 5% after the supply reaches 90% | at most 5 us | 0.92 us | up to 1.06 us | bias_start |
+| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.223 mW | | channel |
+| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.1, 75.3 and 64.4 deg | 107.4 to 110.4, 66.3 to 82.1 and 62.8 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
+| bias current within 5% after the supply reaches 90% | at most 5 us | 0.97 us | up to 1.10 us | bias_start |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.36 to 1.56 V | bias_start |
 
-The untrimmed offset is larger than a quarter of the trim range at every corner: the range covers 3.0, 2.7 and 3.5 sigma at tt, ss_cold and ff_hot, so about 0.3 to 0.7% of channels would not trim (row trim_range, pending). Over the 20 samples the multiplier gives a sigma of 404 to 573 e- of it, the shaper and the discriminator 217 to 288 e- each, and the vbls follower 105 to 141 e-. The stretch threshold error of 80 e- is missed in 6 of 60 samples, each at its error with s held 0.3 V low, which lies some 22 e- below the error at the baseline; the residual is half an LSB, 62 to 68 e- over the corners (the mean LSB of the samples over the corner's gain), plus the search spread. At crossed corners the peaking leaves its window (`make crossed`, pending); see Design review, Review of the first circuit.
+The trim range covers 4.9, 4.5 and 5.7 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 306 e- of it, the shaper 198 e-, the vbls follower 175 e- and the discriminator 96 e-. The stretch threshold error of 80 e- is missed in 15 of 60 samples, nearly all at the error with s held 0.3 V low, which lies 28 to 51 e- below the error at the baseline (means over the samples) because the degenerated discriminator flips more slowly; the residual at the baseline is half an LSB, 62 to 68 e- over the corners, plus the search spread.
+
+The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.74 uV/e- at ss_cold and 9.70 uV/e- at ff_hot, against 8.52 and 10.86 uV/e- with code 1 held, so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 118 e- and the untrimmed sigma there 368 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
 ## Commands
 
@@ -76,14 +80,15 @@ Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make b
 | cell | file | contents | supply current at tt |
 |---|---|---|---|
 | csa | `spice/csa.spice` | PMOS (lvt) input folded cascode, hold switches | 32.8 uA |
-| scfet_array | `spice/scfet_array.spice` | Cf and SCFET of the feedback, eight copies into x, VG replica and follower | 0.48 uA |
+| scfet_array | `spice/scfet_array.spice` | Cf and SCFET of the feedback, eight copies into x, VG replica and follower | 0.45 uA |
 | multiplier | `spice/multiplier.spice` | folded-cascode charge amplifier with a class-A output, Cf2 and R2 | 12.8 uA |
-| shaper | `spice/shaper.spice` | third-order Sallen-Key low-pass around a two-stage Miller amplifier | 33.4 uA |
-| discriminator | `spice/discriminator.spice` | two continuous-time stages and an inverter, threshold transmission gates | 13.9 uA |
-| trim_dac | `spice/trim_dac.spice` | sign-magnitude current DAC, 1, 2, 4 and 8 units and a half unit | 0.80 uA |
-| bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 23.3 uA |
+| shaper | `spice/shaper.spice` | third-order Sallen-Key low-pass around a two-stage Miller amplifier, its four capacitors trimmed by a 2-bit code | 37.5 uA |
+| discriminator | `spice/discriminator.spice` | two continuous-time stages and an inverter, threshold transmission gates | 13.3 uA |
+| trim_dac | `spice/trim_dac.spice` | sign-magnitude current DAC, 1, 2, 4 and 8 units and a half unit | 0.89 uA |
+| rc_timer | `spice/rc_timer.spice` | replica of the shaper's resistor and capacitor, charged from the logic's timing output, with a comparator at 3/4 of the supply | 1.91 uA |
+| bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 24.3 uA |
 
-The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, before the front end was drawn); together they were 117.5 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other four blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
+The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, on commit 82dcde9); together they are 124.0 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
 
 ### Pins
 
@@ -107,13 +112,13 @@ The front end is drawn by one Magic script a cell under `layout/`, from the kit'
 |---|---|---|
 | csa | 2,592 um2 | input pair as one 10-finger device, dummy AABBBBAA dummy; sinks and their mirror references in a stacked array whose rows swap sides, with shorted dummy rows at both ends; cascode and mirror pairs mirrored about one axis |
 | scfet_array | 6,083 um2 | the nine MIM capacitors in a 5 by 5 grid with Cf at the centre, the eight copies around it and a ring of 16 shorted dummies; the nine SCFET pairs in a 5 by 5 grid the same way; the 85-unit replica in its own well on vtop |
-| multiplier | 7,472 um2 | input pair and sinks as 10-finger devices, dummy AABBBBAA dummy; R2 as six 210 um high-poly bars joined at alternate ends with a dummy bar on each side |
+| multiplier | 28,280 um2 | input pair (192/1.5 a side) and sinks as 10-finger devices, dummy AABBBBAA dummy; R2 as six 210 um high-poly bars joined at alternate ends with a dummy bar on each side; the 200 um zero resistor as one bar, which sets the cell's length |
 
 `signoff/front_end.toml` (kind analog) judges the three cells: DRC in KLayout's deck and Magic's full rules, LVS by Magic and netgen, extraction, and one row on each cell (csa_stability, tail_50pa, multiplier_stability) at the three corners on the extracted netlists. Its benches include the schematics of the blocks it does not list. Its layout fault drops one via of the csa script, which LVS catches.
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. cal is high from reset until the search ends: it connects the threshold node to vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.42, 1.52 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 1 to 51 e- of the baseline once the supply is up (`make slow-ramp` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 79 us after the supply passes 90%. The three runs took about 76 minutes of wall time side by side.
 
@@ -126,7 +131,7 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | bench | what it runs | figures |
 |---|---|---|
 | noise | .noise of the chain at 0 and 70 C, ENC integrated in Tcl | enc_e |
-| pulse | 18,000 e- | peaking_ns |
+| pulse | the logic's start-up with the replica timer, then 18,000 e- | peaking_ns, replica_clocks, shaper_code |
 | linearity | eight charges, 4,500 to 36,000 e-, best-fit line | inl_pct |
 | tail | 36,000 e- at 0 and 50 pA | residual_0pa_pct, residual_50pa_pct |
 | calibration | 20 mismatch samples a corner of the blocks that set and judge the threshold (bias, multiplier with the copy capacitors at x, shaper, discriminator, trim DAC, the logic): a power-up with cal_en low and ramps up and down at code 0, a search started by cal_en, ramps at the baseline and with s held 0.3 V low; and the noise deck of the whole chain for the gain and the search spread | error_e, untrimmed_e and its part from each block, trim_code, range_e, search_spread_e |
