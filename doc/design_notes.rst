@@ -108,15 +108,15 @@ Untrimmed offset against the trim range
       samples of its operating point alone the input offset fell from 2.49 to 1.10 mV.
     - shaper: pair 80/2 to 240/2, mirror 8/4 to 20/8, tail 12 to 16 uA.
     - discriminator: pair 60/2 to 88/2.8 at the same W/L, so the trim LSB stays; the lvt
-      diode loads and their copies, whose gm/Id was above the pair's, are w=20 units each
-      over 38 kOhm (about 60 mV); second-stage mirror 2/8 to 2.8/11.2.
+      diode loads and their copies, whose gm/Id was above the pair's, are w=10 l=2 units
+      each over 38 kOhm (about 60 mV).
 
-    The untrimmed sigma is now 380, 443 and 329 e- at tt, ss_cold and ff_hot against mean
-    ranges of 1,854, 2,001 and 1,872 e-, 4.5 to 5.7 sigma (`signoff run
-    signoff/channel.toml` on commit 82dcde9, 2026-12-20, 20 samples at each corner). The
-    calibration bench splits the sigma at ss_cold into multiplier 306 e-, shaper 198 e-,
-    vbls follower 175 e- and discriminator 96 e-. The larger multiplier pair adds some
-    390 fF at x, and ENC rose from 125 to 146 e- to 147 to 168 e- over the corners.
+    The untrimmed sigma is now 376, 439 and 326 e- at tt, ss_cold and ff_hot against mean
+    ranges of 1,881, 2,048 and 1,842 e-, 4.7 to 5.7 sigma (`.ci/run` of 2026-12-20 on commit
+    6109ced, 20 samples at each corner). The calibration bench splits the sigma at ss_cold
+    into multiplier 314 e-, shaper 203 e-, vbls follower 180 e- and discriminator 118 e-.
+    The larger multiplier pair adds some 390 fF at x, and ENC rose from 125 to 146 e- to 147
+    to 168 e- over the corners.
 
 Multiplier loop after the larger pair
     With the 192/1.5 pair the drawn multiplier's phase margin fell to 58 deg at tt and
@@ -136,18 +136,26 @@ Shaper pair and peaking
     63 to 64 deg against 72 to 75 deg before.
 
 Slower flip of the degenerated discriminator
-    The degeneration of the loads raises the time constant of the load nodes by 1 + gmR.
-    Coming back from an overdrive of eight trim units to 0.5 mV the other way takes 705 ns,
-    against 416 ns before. On the 5 mV/us ramps with s held 0.3 V low the flip lies 28 to
-    51 e- under the flip at the baseline (means over 20 samples), against 13 e- before, so
-    the worst threshold error is now 122.9 e- of the 150 e- limit and the 80 e- stretch is
-    missed in 15 of the 60 samples. A lighter degeneration (w=10 units, 2/8 mirror) would
-    flip in some 504 ns for an offset near 1.6 mV in place of 1.35 mV; it was not run on the
-    benches.
+    The degeneration raises the time constant of the load nodes by 1 + gmR. With w=20 l=4
+    load units and a 2.8/11.2 second-stage mirror, coming back from an overdrive of eight
+    trim units to 0.5 mV the other way took 705 ns, against 416 ns before. On the ramps with
+    s held 0.3 V low the flip lay 28 to 51 e- under the flip at the baseline (means over 20
+    samples; 13 e- before), and at the crossing of ss devices with low R and C at 0 C the
+    startup bench missed its 4,500 e- charge (`make crossed`, 2026-12-20). There the test
+    capacitor is at its low corner and the code-0 gain is 9.8 uV/e-, so the pulse rose only
+    about 5 mV past the 31.5 mV threshold, for some 120 ns. The load units and copies are now
+    w=10 l=2, a quarter of the gate area at the same W/L and degeneration, and the mirror is
+    2/8 again; the old mirror alone, or no degeneration, also let that charge hit (startup
+    deck at that crossing by hand). At ss_cold the untrimmed sigma is 439 e- and the worst
+    threshold error 87 e- over 20 samples (`signoff sim signoff/channel.toml calibration
+    --corner ss_cold --samples 20`, 2026-12-20).
 
 Linearity at ff_hot
-    The nonlinearity at ff_hot rose from 0.069% to 0.27% of full scale with the larger
-    shaper pair and tail (limit 1%). Its cause was not traced.
+    The nonlinearity at ff_hot rose from 0.069% to 0.25% of full scale with the larger
+    shaper pair and tail (limit 1%, `.ci/run` of 2026-12-20 on commit 6109ced). In a run of
+    the same shaper at ff_hot, 36,000 e- gave 1.6% less than eight times the amplitude of
+    4,500 e-, with s 0.39 V under its baseline, and the peaking grew by 3 ns over the range.
+    Its cause was not traced further.
 
 Peaking at ss_cold over 400 ns
     In the pulse bench the first whole chain peaked at 353 ns at tt and 435 ns at ss_cold. R2 was 1.74 MOhm so
@@ -167,9 +175,9 @@ Peaking at the crossed corners
     counts clocks while a replica (1 MOhm of res_high_po charging 2 pF) rises to 3/4 of the
     supply, set by a divider of the same resistor, and sets the code from the count against
     28, 33 and 44. The count was 31 at tt, 34 at ss_cold and 25 at ff_hot. The peaking is
-    321, 345 and 288 ns at tt, ss_cold and ff_hot (`signoff run signoff/channel.toml` on
-    commit 82dcde9, 2026-12-20), and 258.8 to 379.5 ns at the six crossings (`make crossed`,
-    same circuit and day), where the counts were 23 to 40.
+    321, 345 and 288 ns at tt, ss_cold and ff_hot (`.ci/run` of 2026-12-20 on commit
+    6109ced), and 258.7 to 379.5 ns at the six crossings (`make crossed`, same day), where
+    the counts were 23 to 40.
 
 A capacitor switched in upset the baseline
     A piece that is switched in starts with nothing across it and draws C times 0.7 V from
@@ -189,10 +197,10 @@ Reference noise
     The 500 kOhm resistors of the VREF and VBL filters left about 15 nV/rtHz at 1 MHz by the
     RC formula, where the plan had allowed 3, and gave 15.2% of the output noise power at tt
     (noise_breakdown bench, 2026-12-20). With 2 MOhm and 3 pF each, the share falls under 3%
-    at every corner. The output noise power at s by block,
-    from the noise_breakdown bench (.noise with 150 fF and 50 pA, 10 Hz to 1 GHz, on the
-    drawn front end; `signoff sim signoff/channel.toml noise_breakdown --corner
-    tt,ss_cold,ff_hot`, 2026-12-20):
+    at every corner. The output noise power at s by block, from the noise_breakdown bench
+    (.noise with 150 fF and 50 pA, 10 Hz to 1 GHz, on the drawn front end, with the shaper's
+    code 1 held; `signoff sim signoff/channel.toml noise_breakdown --corner
+    tt,ss_cold,ff_hot`, 2026-12-20, on the circuit of commit 6109ced):
 
     .. list-table::
        :header-rows: 1
@@ -201,42 +209,46 @@ Reference noise
          - tt
          - ss_cold
          - ff_hot
-       * - csa
-         - 34.3%
-         - 33.6%
-         - 36.4%
        * - multiplier
-         - 31.3%
-         - 32.9%
-         - 28.6%
+         - 36.7%
+         - 36.9%
+         - 36.0%
        * - shaper
-         - 25.0%
-         - 24.1%
-         - 24.9%
+         - 28.6%
+         - 28.0%
+         - 28.8%
+       * - csa
+         - 26.6%
+         - 26.8%
+         - 27.2%
        * - bias, less the filters
-         - 5.7%
-         - 5.3%
-         - 6.9%
+         - 5.2%
+         - 5.0%
+         - 5.6%
        * - VREF filter
-         - 2.23%
-         - 2.38%
-         - 1.97%
+         - 1.69%
+         - 1.89%
+         - 1.43%
        * - VBL filter
-         - 0.41%
-         - 0.44%
-         - 0.35%
-       * - scfet_array
-         - 0.65%
-         - 0.69%
-         - 0.55%
-       * - detector shot noise
-         - 0.45%
-         - 0.57%
          - 0.32%
-       * - discriminator and trim DAC
-         - 0.04%
+         - 0.36%
+         - 0.26%
+       * - scfet_array
+         - 0.49%
+         - 0.55%
+         - 0.40%
+       * - detector shot noise
+         - 0.35%
+         - 0.45%
+         - 0.23%
+       * - discriminator, trim DAC and replica timer
          - 0.04%
          - 0.05%
+         - 0.04%
+
+    Before the larger input pairs of the multiplier and the shaper (Untrimmed offset against
+    the trim range) the shares at tt were csa 34.3%, multiplier 31.3%, shaper 25.0% and the
+    two filters 2.6%.
 
 Multiplier phase margin on the drawn cell
     The drawn multiplier gave 55.9 deg at ff_hot in the multiplier_loop bench, against

@@ -14,35 +14,35 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-20 on commit 82dcde9, with the circuit that CI ran (Run times), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 6109ced, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
 | ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 147.1 and 163.5 e- rms | 147.1 to 167.5 e- rms (ff_hot, 70 C) | noise |
 | shaper code from the replica timer (count of clocks) | | 1 (31) | 2 (34) at ss_cold, 0 (25) at ff_hot | pulse |
 | gain at s, with the code the timer sets | | 9.61 uV/e- | 9.61 to 9.74 uV/e- | pulse |
-| gain at s, code 1 held | | 9.66 uV/e- | 8.52 to 10.86 uV/e- | linearity, calibration |
-| peaking time, 18,000 e- | 240 to 400 ns | 321.4 ns | 288.5 to 345.4 ns | pulse |
-| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.070% | 0.031 to 0.270% | linearity |
+| gain at s, code 1 held | | 9.7 uV/e- | 8.5 to 11.0 uV/e- | linearity, calibration |
+| peaking time, 18,000 e- | 240 to 400 ns | 321.4 ns | 288.4 to 345.4 ns | pulse |
+| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.070% | 0.031 to 0.252% | linearity |
 | distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.005 and 0.004% | up to 0.019% (ss_cold, 50 pA) | tail |
-| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 122.9 e- | 20.7 to 122.9 e-, 15 of 60 samples over 80 e- | calibration |
-| mean trimmed error at the baseline | stretch -30 to 30 e- | -1.6 e- | -1.6 to +4.3 e- | calibration |
-| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.4 e- | -0.9 to -0.3 e- | drift |
-| untrimmed threshold, sigma | at most 480 e- | 380 e- | 329 to 443 e- | calibration |
-| trim range, 15.5 LSB | | 1,854 e- mean | 1,854 to 2,001 e- mean | calibration |
-| trim code | -15 to +15 | -4 to +4 | -5 to +6 | calibration |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 74.8 e- | 10.9 to 87.0 e-, 1 of 60 samples over 80 e- | calibration |
+| mean trimmed error at the baseline | stretch -30 to 30 e- | +7.8 e- | -9.4 to +7.8 e- | calibration |
+| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.5 e- | -0.9 to -0.3 e- | drift |
+| untrimmed threshold, sigma | at most 480 e- | 376 e- | 326 to 439 e- | calibration |
+| trim range, 15.5 LSB | | 1,881 e- mean | 1,842 to 2,048 e- mean | calibration |
+| trim code | -15 to +15 | -5 to +4 | -5 to +6 | calibration |
 | search spread from the shaper noise | | 74 e- rms | 74 to 83 e- rms | calibration |
 | calibration done after the supply reaches 90% | at most 20 us | 15.9 us | 15.1 to 17.0 us | startup |
 | missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | 0 | startup |
 | missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | | channel |
 | supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.223 mW | | channel |
-| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.1, 75.3 and 64.4 deg | 107.4 to 110.4, 66.3 to 82.1 and 62.8 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
+| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.1, 75.3 and 64.4 deg | 107.4 to 110.4, 66.3 to 82.1 and 62.7 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
 | bias current within 5% after the supply reaches 90% | at most 5 us | 0.97 us | up to 1.10 us | bias_start |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.36 to 1.56 V | bias_start |
 
-The trim range covers 4.9, 4.5 and 5.7 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 306 e- of it, the shaper 198 e-, the vbls follower 175 e- and the discriminator 96 e-. The stretch threshold error of 80 e- is missed in 15 of 60 samples, nearly all at the error with s held 0.3 V low, which lies 28 to 51 e- below the error at the baseline (means over the samples) because the degenerated discriminator flips more slowly; the residual at the baseline is half an LSB, 62 to 68 e- over the corners, plus the search spread.
+The trim range covers 5.0, 4.7 and 5.7 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 314 e- of it, the shaper 203 e-, the vbls follower 180 e- and the discriminator 118 e-. The stretch threshold error of 80 e- is missed in 1 of 60 samples, at its error with s held 0.3 V low, which lies 20 to 22 e- below the error at the baseline (means over the samples); the residual at the baseline is half an LSB, 62 to 68 e- over the corners, plus the search spread.
 
-The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.74 uV/e- at ss_cold and 9.70 uV/e- at ff_hot, against 8.52 and 10.86 uV/e- with code 1 held, so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 118 e- and the untrimmed sigma there 368 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
+The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.74 uV/e- at ss_cold and 9.70 uV/e- at ff_hot, against 8.52 and 10.86 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 83 e- and the untrimmed sigma there 364 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
 ## Commands
 
@@ -88,7 +88,7 @@ Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make b
 | rc_timer | `spice/rc_timer.spice` | replica of the shaper's resistor and capacitor, charged from the logic's timing output, with a comparator at 3/4 of the supply | 1.91 uA |
 | bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 24.3 uA |
 
-The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, on commit 82dcde9); together they are 124.0 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
+The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, on commit 82dcde9, before the last change of the discriminator's loads); together they are 124.0 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
 
 ### Pins
 
@@ -154,6 +154,7 @@ Times on this machine (8 cores of an AMD EPYC), as user CPU from `/usr/bin/time`
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, commit 6109ced, 2026-12-20 | 135.2 min user and 1.7 min system | 19.7 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit f31f381, 2026-12-20 | 123.1 min user and 1.7 min system | 17.2 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit c7951ee, 2026-12-20 | 126 min user and 1.7 min system | 17.5 min | none |
 
@@ -173,6 +174,6 @@ CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit c7
 | bias_start | 3 | 6 s | 2 s |
 | front_end: csa_loop, tail, multiplier_loop | 3 each | 18, 83 and 18 s | 6, 28 and 6 s |
 
-The calibration bench is three quarters of CI's CPU. In one of its runs the first 16 us, the power-up with its 125 clocks, take 41 s and the search 30 s; the same 16 us with the clock stopped take 6 s. ngspice lowers trtol to 1 when XSPICE devices are present, so each 10 MHz cycle costs about 0.2 s whatever the rest of the circuit does.
+The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle costs about 0.2 s, because ngspice lowers trtol to 1 when XSPICE devices are present, and the clock cycles are nearly nine tenths of the time points of a calibration run, so its clock bursts stop a few cycles after done (110 cycles for the power-up and 102 for the search, where 125 and 115 ran before; the nominal run at tt gave the same figures, and its CPU fell from 104 to 79 s, `signoff sim signoff/channel.toml calibration --corner tt --samples 0` with other runs beside it). The pulse bench now runs the logic's start-up with the replica timer before its charge, about four times its former CPU.
 
-The budgets of CI are met: the whole of CI took 17.2 minutes on 8 cores and 124.8 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 62 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in that CI run, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; alone at four runs a time it took 23.5 minutes of wall time, with `make crossed` beside it.
+The budgets of CI are met: the whole of CI took 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 69 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; alone at four runs a time it took 23.5 minutes of wall time, with `make crossed` beside it.
