@@ -158,22 +158,22 @@ Times on this machine (8 cores of an AMD EPYC), as user CPU from `/usr/bin/time`
 | `.ci/run` on a clean clone with an empty HOME, commit f31f381, 2026-12-20 | 123.1 min user and 1.7 min system | 17.2 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit c7951ee, 2026-12-20 | 126 min user and 1.7 min system | 17.5 min | none |
 
-CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit c7951ee (recorded in `doc/runs/cpu.txt`), at tt, ss_cold and ff_hot with the bench's samples, four runs at a time, with `make crossed` running beside it:
+CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit 6109ced (recorded in `doc/runs/cpu.txt`), at tt, ss_cold and ff_hot with the bench's samples, four runs at a time, with `make crossed` running beside it for all but the end of the calibration bench:
 
 | bench | runs | CPU | CPU a run |
 |---|---|---|---|
-| calibration | 60 | 5,478 s | 91 s |
-| channel | 3 (CI runs tt only) | 446 s | 149 s |
-| drift | 3 | 436 s | 145 s |
-| startup | 3 | 428 s | 143 s |
-| linearity | 3 | 344 s | 115 s |
-| tail | 3 | 140 s | 47 s |
-| noise, at 0 and 70 C | 6 | 88 s | 15 s |
-| pulse | 3 | 46 s | 15 s |
-| csa_loop, multiplier_loop, shaper_loop | 3 each | 16 s each | 5 s |
-| bias_start | 3 | 6 s | 2 s |
-| front_end: csa_loop, tail, multiplier_loop | 3 each | 18, 83 and 18 s | 6, 28 and 6 s |
+| calibration | 60 | 5,963 s | 99 s |
+| channel | 3 (CI runs tt only) | 698 s | 233 s |
+| drift | 3 | 839 s | 280 s |
+| startup | 3 | 710 s | 237 s |
+| linearity | 3 | 399 s | 133 s |
+| pulse | 3 | 177 s | 59 s |
+| tail | 3 | 106 s | 35 s |
+| noise, at 0 and 70 C | 6 | 92 s | 15 s |
+| csa_loop, multiplier_loop, shaper_loop | 3 each | 19, 20 and 23 s | 7 s |
+| bias_start | 3 | 10 s | 3 s |
+| front_end: csa_loop, tail, multiplier_loop | 3 each | 22, 108 and 21 s | 7, 36 and 7 s |
 
 The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle costs about 0.2 s, because ngspice lowers trtol to 1 when XSPICE devices are present, and the clock cycles are nearly nine tenths of the time points of a calibration run, so its clock bursts stop a few cycles after done (110 cycles for the power-up and 102 for the search, where 125 and 115 ran before; the nominal run at tt gave the same figures, and its CPU fell from 104 to 79 s, `signoff sim signoff/channel.toml calibration --corner tt --samples 0` with other runs beside it). The pulse bench now runs the logic's start-up with the replica timer before its charge, about four times its former CPU.
 
-The budgets of CI are met: the whole of CI took 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 69 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; alone at four runs a time it took 23.5 minutes of wall time, with `make crossed` beside it.
+The budgets of CI are met: the whole of CI took 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 69 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
