@@ -190,4 +190,84 @@ test worst-garbled {a value that is no number fails} -body {
     measure::worst {tt 1.0 ss_cold nan?} max
 } -returnCodes error -match glob -result {ss_cold has no number*}
 
+
+# responses for the model
+
+proc exponential {amplitude tau delay} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 200} {incr i} {
+        set t [expr {$i * 5e-9}]
+        lappend times $t
+        lappend values [expr {0.7 - $amplitude * exp(-($t - $delay) / $tau)}]
+    }
+    list $times $values
+}
+
+test decay-known {a known exponential gives back its amplitude and time constant} -body {
+    lassign [exponential 0.05 195e-9 100e-9] times values
+    lassign [measure::decay $times $values 0.7 250e-9 800e-9 100e-9] amplitude tau
+    list [within $amplitude 0.05 1e-9] [within $tau 195e-9 1e-15]
+} -result {1 1}
+
+test decay-reference {the amplitude is taken at the reference time, not at the window} -body {
+    lassign [exponential 0.05 195e-9 100e-9] times values
+    lassign [measure::decay $times $values 0.7 250e-9 800e-9 295e-9] amplitude tau
+    within $amplitude [expr {0.05 / exp(1)}] 1e-9
+} -result 1
+
+test decay-crossing {a record that crosses its baseline fails} -body {
+    measure::decay {0 1 2 3} {0.1 0.05 -0.02 -0.01} 0 0 3 0
+} -returnCodes error -match glob -result {*crosses its baseline*}
+
+test decay-growing {a record that grows fails} -body {
+    measure::decay {0 1 2 3} {0.01 0.02 0.04 0.08} 0 0 3 0
+} -returnCodes error -match glob -result {*does not decay*}
+
+# response of k / ((1 + tau s)(1 + s/(w0 q) + s^2/w0^2)) on a grid: {frequencies reals imaginaries}
+proc third_order_response {k tau w0 q} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set f [expr {1e4 * pow(10, $i / 20.0)}]
+        set w [expr {2 * acos(-1) * $f}]
+        # denominator (1 + j w tau)(1 - w^2/w0^2 + j w/(w0 q))
+        set are 1.0
+        set aim [expr {$w * $tau}]
+        set bre [expr {1.0 - $w * $w / ($w0 * $w0)}]
+        set bim [expr {$w / ($w0 * $q)}]
+        set dre [expr {$are * $bre - $aim * $bim}]
+        set dim [expr {$are * $bim + $aim * $bre}]
+        set d2 [expr {$dre * $dre + $dim * $dim}]
+        lappend frequencies $f
+        lappend reals [expr {$k * $dre / $d2}]
+        lappend imaginaries [expr {-$k * $dim / $d2}]
+    }
+    list $frequencies $reals $imaginaries
+}
+
+test all-pole-known {a third-order response gives back its gain and poles} -body {
+    lassign [third_order_response 2.2 120e-9 9e6 0.8] frequencies reals imaginaries
+    lassign [measure::all_pole_fit $frequencies $reals $imaginaries 1e4 5e6] k b1 b2 b3
+    lassign [measure::third_order $b1 $b2 $b3] tau w0 q
+    list [within $k 2.2 1e-6] [within $tau 120e-9 1e-12] [within $w0 9e6 1] [within $q 0.8 1e-6]
+} -result {1 1 1 1}
+
+test all-pole-slow-pair {a pair slower than the real pole is told apart from it} -body {
+    lassign [third_order_response 1.5 20e-9 4e6 1.1] frequencies reals imaginaries
+    lassign [measure::all_pole_fit $frequencies $reals $imaginaries 1e4 5e6] k b1 b2 b3
+    lassign [measure::third_order $b1 $b2 $b3] tau w0 q
+    list [within $k 1.5 1e-6] [within $tau 20e-9 1e-12] [within $w0 4e6 1] [within $q 1.1 1e-6]
+} -result {1 1 1 1}
+
+test all-pole-few-points {a window with too few points fails} -body {
+    lassign [third_order_response 2.2 120e-9 9e6 0.8] frequencies reals imaginaries
+    measure::all_pole_fit $frequencies $reals $imaginaries 1e4 1.2e4
+} -returnCodes error -match glob -result {*four or more points*}
+
+test third-order-unstable {a denominator with no positive cubic term fails} -body {
+    measure::third_order 1e-7 1e-14 -1e-22
+} -returnCodes error -match glob -result {*not a stable*}
+
 cleanupTests

@@ -2,6 +2,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export read_raw vector crossing edge peak peaking_time value_at baseline_return integral enc correlation best_fit_inl worst
+    namespace export decay all_pole_fit third_order
 }
 
 # ngspice raw files
@@ -265,6 +266,146 @@ proc measure::integral {times values from to} {
         set area [expr {$area + 0.5 * ([lindex $a 1] + [lindex $b 1]) * ([lindex $b 0] - [lindex $a 0])}]
     }
     return $area
+}
+
+# responses for the model
+
+# exponential return to a baseline between two times: {amplitude tau}, the amplitude being the distance
+# from the baseline that the fitted exponential has at the reference time
+proc measure::decay {times values baseline from to reference} {
+    set count 0
+    set st 0.0
+    set sy 0.0
+    set stt 0.0
+    set sty 0.0
+    set sign 0
+    foreach t $times v $values {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        set distance [expr {$v - $baseline}]
+        set side [expr {$distance > 0 ? 1 : ($distance < 0 ? -1 : 0)}]
+        if {$side == 0 || ($sign != 0 && $side != $sign)} {
+            error "the record crosses its baseline at [format %.4g $t] s"
+        }
+        set sign $side
+        set y [expr {log(abs($distance))}]
+        set x [expr {$t - $reference}]
+        incr count
+        set st [expr {$st + $x}]
+        set sy [expr {$sy + $y}]
+        set stt [expr {$stt + $x * $x}]
+        set sty [expr {$sty + $x * $y}]
+    }
+    if {$count < 3} {
+        error "decay needs three or more points between $from and $to s"
+    }
+    set slope [expr {($count * $sty - $st * $sy) / ($count * $stt - $st * $st)}]
+    if {$slope >= 0} {
+        error "the record does not decay between $from and $to s"
+    }
+    set intercept [expr {($sy - $slope * $st) / $count}]
+    return [list [expr {exp($intercept)}] [expr {-1.0 / $slope}]]
+}
+
+# all-pole fit of a low-pass response, H = k / (1 + b1 s + b2 s^2 + b3 s^3), from its real and imaginary
+# parts between two frequencies: 1/H is linear in the coefficients, and each point is weighted by |H| so
+# that every frequency counts by its relative error. Returns {k b1 b2 b3}
+proc measure::all_pole_fit {frequencies reals imaginaries from to} {
+    set pi [expr {acos(-1)}]
+    foreach name {r00 r01 r11 ry0 ry1 i00 i01 i11 iy0 iy1} {
+        set $name 0.0
+    }
+    set count 0
+    foreach f $frequencies re $reals im $imaginaries {
+        if {$f < $from || $f > $to} {
+            continue
+        }
+        set magnitude2 [expr {$re * $re + $im * $im}]
+        if {$magnitude2 <= 0} {
+            error "the response is zero at $f Hz"
+        }
+        set w [expr {2 * $pi * $f}]
+        set inverse_re [expr {$re / $magnitude2}]
+        set inverse_im [expr {-$im / $magnitude2}]
+        set weight $magnitude2
+
+        # real part a0 - a2 w^2, imaginary part a1 w - a3 w^3
+        set x0 1.0
+        set x1 [expr {-$w * $w}]
+        set r00 [expr {$r00 + $weight * $x0 * $x0}]
+        set r01 [expr {$r01 + $weight * $x0 * $x1}]
+        set r11 [expr {$r11 + $weight * $x1 * $x1}]
+        set ry0 [expr {$ry0 + $weight * $x0 * $inverse_re}]
+        set ry1 [expr {$ry1 + $weight * $x1 * $inverse_re}]
+        set x0 $w
+        set x1 [expr {-$w * $w * $w}]
+        set i00 [expr {$i00 + $weight * $x0 * $x0}]
+        set i01 [expr {$i01 + $weight * $x0 * $x1}]
+        set i11 [expr {$i11 + $weight * $x1 * $x1}]
+        set iy0 [expr {$iy0 + $weight * $x0 * $inverse_im}]
+        set iy1 [expr {$iy1 + $weight * $x1 * $inverse_im}]
+        incr count
+    }
+    if {$count < 4} {
+        error "all_pole_fit needs four or more points between $from and $to Hz"
+    }
+    set determinant [expr {$r00 * $r11 - $r01 * $r01}]
+    set a0 [expr {($ry0 * $r11 - $ry1 * $r01) / $determinant}]
+    set a2 [expr {($r00 * $ry1 - $r01 * $ry0) / $determinant}]
+    set determinant [expr {$i00 * $i11 - $i01 * $i01}]
+    set a1 [expr {($iy0 * $i11 - $iy1 * $i01) / $determinant}]
+    set a3 [expr {($i00 * $iy1 - $i01 * $iy0) / $determinant}]
+    if {$a0 == 0} {
+        error "the response has no gain at low frequency"
+    }
+    return [list [expr {1.0 / $a0}] [expr {$a1 / $a0}] [expr {$a2 / $a0}] [expr {$a3 / $a0}]]
+}
+
+# 1 + b1 s + b2 s^2 + b3 s^3 as (1 + tau s)(1 + s/(w0 q) + s^2/w0^2): {tau w0 q}. The real pole is the
+# one that leaves the pair with the highest q, found by bisection between sign changes on a grid of tau
+proc measure::third_order {b1 b2 b3} {
+    if {$b3 <= 0 || $b1 <= 0} {
+        error "not a stable third-order denominator"
+    }
+    set cubic {apply {{b1 b2 b3 tau} {
+        set s [expr {-1.0 / $tau}]
+        expr {1.0 + $b1 * $s + $b2 * $s * $s + $b3 * $s * $s * $s}
+    }}}
+    set best {}
+    set previous_tau [expr {$b1 * 1e-4}]
+    set previous [{*}$cubic $b1 $b2 $b3 $previous_tau]
+    for {set step 1} {$step <= 400} {incr step} {
+        set tau [expr {$b1 * 1e-4 * pow(10, $step / 100.0)}]
+        set value [{*}$cubic $b1 $b2 $b3 $tau]
+        if {$previous * $value <= 0} {
+            set low $previous_tau
+            set high $tau
+            for {set iteration 0} {$iteration < 100} {incr iteration} {
+                set middle [expr {sqrt($low * $high)}]
+                if {[{*}$cubic $b1 $b2 $b3 $middle] * [{*}$cubic $b1 $b2 $b3 $low] <= 0} {
+                    set high $middle
+                } else {
+                    set low $middle
+                }
+            }
+            set root [expr {sqrt($low * $high)}]
+            set c2 [expr {$b3 / $root}]
+            set c1 [expr {$b1 - $root}]
+            if {$c1 > 0 && $c2 > 0} {
+                set q [expr {sqrt($c2) / $c1}]
+                if {![llength $best] || $q > [lindex $best 2]} {
+                    set best [list $root [expr {1.0 / sqrt($c2)}] $q]
+                }
+            }
+        }
+        set previous_tau $tau
+        set previous $value
+    }
+    if {![llength $best]} {
+        error "no real pole with a stable pair"
+    }
+    return $best
 }
 
 # noise
