@@ -17,6 +17,12 @@ build/rtl/calibration.vvp: rtl/calibration.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
 
+# the logic's self-checking bench around the discriminator model, and its reset test, as signoff runs them
+.PHONY: logic-bench
+logic-bench:
+	mkdir -p build/logic_bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic_bench tclsh tcl/bench/logic.tcl
+
 # the drawn front end, one magic script a cell
 layout: $(DRAWN:%=build/layout/%.gds)
 

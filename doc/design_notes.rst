@@ -335,3 +335,25 @@ Supply currents that alternate between samples
     The current into a bias output swung between 0.70 and 1.31 uA on alternate time
     points while every node voltage stayed still. Trapezoidal integration rings on the
     current of a capacitive node. The transient benches use Gear integration.
+
+Logic bench and reset test
+--------------------------
+
+A missing reset that kept the outputs known
+    Verilog's if takes an unknown condition as false. With the reset of measured removed
+    from a copy of the RTL, the run from unknown registers kept every output known, because
+    the replica timing simply never started, and the first reset test passed it. The reset
+    test now also compares the three runs sample by sample, and an output bit that differs
+    between them counts as unknown. The same copy then failed.
+
+Start level never applied
+    The reset test first chose its start level with a case statement on a string. Icarus 13
+    compiled it, and then stopped each comparison at run time with a VVP ERROR but exited
+    with status 0, so all three runs started from unknown. The level is now chosen with if,
+    and the bench script fails any run whose output reports an error.
+
+Replica model that remembered the start level
+    In the run from ones, timing was high before the reset, and the model's elapsed, a
+    delayed assignment scheduled from that edge, still rose during the real count and set
+    another shaper code. elapsed is now timing through an inertial delay, which drops the
+    pending rise when timing falls, as the replica's capacitor discharges.

@@ -55,6 +55,10 @@ The drawn front end, built from its Magic scripts into `build/layout/`, and its 
     make layout
     make plots
 
+The calibration logic's bench and reset test in Icarus, as signoff runs them, into `build/logic_bench/`:
+
+    make logic-bench
+
 The tests: the Tcl measurement suite, then the whole sign-off of every configuration in `signoff/` (`signoff/channel.toml` and `signoff/front_end.toml`):
 
     make test
@@ -143,8 +147,9 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
+| logic | the calibration logic in Icarus, at tt only, since no corner bears on it, around the discriminator's real-number model (`model/discriminator.sv`) with s at the baseline: power-up with cal_en low and high, a search from a rising cal_en after the offset has moved, offsets of -15.5 to +15.5 LSB in quarter steps (residual within half an LSB), done at its clock and within 18 us of the release of reset (the 20 us budget less bias_ok's 2 us), and the shaper code at replica counts of 24 to 47 and with no elapsed; then the reset test, which starts every register that Yosys finds in the RTL at 0, at 1 and unknown and counts output bits that are unknown or differ between the three runs | bench_failures, reset_unknowns |
 
-The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes.
+The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes. The logic bench's own Tcl, which reads the figures and finds the registers in Yosys's netlist, is tested by `tests/logic.test` on hand-written cases in the same folder.
 
 Open items, rows not met yet and parts not built yet, are listed in `signoff/pending`. The review of the plan and the cases it raised are in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
