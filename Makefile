@@ -85,6 +85,11 @@ cpu: logic layout | doc/runs
 	done
 	cat doc/runs/cpu.txt
 
+# the calibration logic through the kit's stock OpenROAD flow, from synthesis to a finished block
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl build/flow
+
 # measurement test cases
 cases:
 	tclsh tests/cases/make_cases.tcl
