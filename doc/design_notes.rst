@@ -335,3 +335,31 @@ Supply currents that alternate between samples
     The current into a bias output swung between 0.70 and 1.31 uA on alternate time
     points while every node voltage stayed still. Trapezoidal integration rings on the
     current of a capacitive node. The transient benches use Gear integration.
+
+Logic flow
+----------
+
+A failed report step taken as done
+    The hook that writes each corner's slack stopped with an error in the flow's finish
+    step, and a second ``make finish`` in the same folder returned success, because the log
+    of the failed step was still there. flow/run.tcl removes the flow's logs, objects,
+    reports and results before every run.
+
+Corners are scenes in this OpenSTA
+    ``sta::scenes`` returns the corners' names, which are no commands, and
+    ``report_worst_slack`` takes no corner. flow/corners.tcl asks
+    ``sta::worst_slack_scene`` for each name.
+
+One worst slack in the finish report
+    The finish report gives the worst setup slack over both corners and no hold slack. The
+    corner report comes from the same session, and the bench holds its worst values to the
+    flow's metrics within 1 ps.
+
+Flow output read as figures
+    The flow prints lines such as "Total wire length = 3122 um", which a command bench takes
+    as figures. The bench writes the flow's output to flow.log in its run folder.
+
+An empty report from the router
+    With no violation left the detailed router writes an empty 5_route_drc.rpt, which reads
+    the same as a report cut off. The bench counts the markers in it and fails unless the
+    count equals the router's own metric.

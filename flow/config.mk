@@ -8,7 +8,8 @@ export VERILOG_FILES = $(FLOW_SOURCES)/../rtl/calibration.sv
 export SDC_FILE = $(FLOW_SOURCES)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
-# two corners repaired and reported together; both lie outside the channel's 1.62 to 1.98 V and 0 to 70 C
+# Both corners are repaired and reported in one run. The slow view (1.60 V, 100 C) lies beyond the
+# channel's 1.62 V and 70 C; the fast one (1.95 V, -40 C) is the kit's fastest.
 SKY130_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
@@ -32,5 +33,5 @@ export CALIBRATION_SDC = $(FLOW_SOURCES)/constraint.sdc
 # worst slack of each corner, in the session of the finish report
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCES)/corners.tcl
 
-export NUM_CORES ?= 2
+export NUM_CORES = 1
 export OR_SEED = 1

@@ -59,6 +59,10 @@ The tests: the Tcl measurement suite, then the whole sign-off of every configura
 
     make test
 
+The calibration logic through the kit's stock OpenROAD flow, from synthesis to a routed and finished sky130_fd_sc_hd block at the slow and fast corners, into `build/flow/`:
+
+    make flow
+
 Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off.
 
 ## Tools
@@ -71,6 +75,7 @@ Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make b
 | Tcl 8.6 with tcltest | measurements (`tcl/measure`), bench post steps (`tcl/post`), tests (`tests/`) |
 | SKY130A PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells at the logic boundary |
 | Magic 8.3 | draws the front end from the kit's device generators (`layout/*.tcl`), and extracts it for signoff |
+| OpenROAD-flow-scripts (`$FLOW_HOME`) with OpenROAD and Yosys | synthesises, places and routes the calibration logic (`flow/`, `make flow`, bench `flow`) |
 | netgen and KLayout | LVS and DRC inside signoff; KLayout's Python module (`$PYTHON_EXE`) renders the pictures (`layout/plot.py`) |
 
 `.ci/run` installs what is missing, builds the logic and the layout, and runs `make test`.
