@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout plots channel test tcltest signoff cases slow-ramp beam-on crossed cpu clean
+.PHONY: all logic layout plots channel test tcltest signoff cases slow-ramp beam-on crossed cpu datasheet figures gnuplot clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := csa scfet_array multiplier
@@ -84,6 +84,43 @@ cpu: logic layout | doc/runs
 			signoff sim --out build/signoff/cpu_fe_$$bench -j 4 signoff/front_end.toml $$bench --corner tt,ss_cold,ff_hot > /dev/null || true; \
 	done
 	cat doc/runs/cpu.txt
+
+# the datasheet from the values of a sign-off and the records under doc/runs: make datasheet
+# VALUES=build/signoff/channel/spec/values.csv RUN="the .ci/run of DATE on commit X"; DRAFT=1 marks
+# missing record values in the text in place of failing
+datasheet:
+	@test -n "$(VALUES)" || { echo "make datasheet needs VALUES=path/to/values.csv and RUN=\"the run that wrote it\""; exit 1; }
+	@test -f "$(VALUES)" || { echo "$(VALUES) is missing"; exit 1; }
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN=\"the run that wrote $(VALUES)\""; exit 1; }
+	tclsh tcl/datasheet.tcl --values "$(VALUES)" --run "$(RUN)" $(if $(DRAFT),--draft)
+
+# the datasheet's plots, each from its own run under build/figures; the histogram needs the model's
+# record doc/runs/model_threshold.txt
+FIGURES := build/figures
+STAMP = $$(date -u +%F), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with local changes')
+
+gnuplot:
+	@command -v gnuplot > /dev/null || apt-get install -y --no-install-recommends gnuplot-nox \
+		|| { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	@command -v gnuplot > /dev/null
+
+figures: logic layout gnuplot | doc/runs
+	mkdir -p $(FIGURES)
+	@echo "# written by make figures on $$(date -u +%F): the runs behind the datasheet's plots" > doc/runs/figures.txt
+	signoff sim --out $(FIGURES)/linearity $(CONFIG) linearity --corner tt > $(FIGURES)/linearity.log 2>&1 & linearity=$$!; \
+	signoff sim --out $(FIGURES)/calibration $(CONFIG) calibration --corner tt --samples 0 > $(FIGURES)/calibration.log 2>&1; \
+	calibration=$$?; wait $$linearity; linearity=$$?; tail -3 $(FIGURES)/linearity.log $(FIGURES)/calibration.log; \
+	test $$linearity = 0 -a $$calibration = 0
+	signoff sim --out $(FIGURES)/noise -j 2 $(CONFIG) noise --corner tt --at temp=0,10,20,30,40,50,60,70 > $(FIGURES)/noise.log 2>&1 \
+		|| { tail -20 $(FIGURES)/noise.log; exit 1; }
+	tclsh tcl/figures.tcl pulses --input $(FIGURES)/linearity --png doc/plot_pulses.png --data $(FIGURES)/plots \
+		--run "signoff sim of linearity at tt, $(STAMP)" --record doc/runs/figures.txt
+	tclsh tcl/figures.tcl enc --input $(FIGURES)/noise --png doc/plot_enc.png --data $(FIGURES)/plots \
+		--run "signoff sim of noise at tt, 0 to 70 C, $(STAMP)" --record doc/runs/figures.txt
+	tclsh tcl/figures.tcl calibration --input $(FIGURES)/calibration --png doc/plot_calibration.png --data $(FIGURES)/plots \
+		--run "signoff sim of calibration at tt, samples 0, $(STAMP)" --record doc/runs/figures.txt
+	tclsh tcl/figures.tcl histogram --input doc/runs/model_threshold.txt --png doc/plot_threshold_error.png --data $(FIGURES)/plots \
+		--run "doc/runs/model_threshold.txt" --record doc/runs/figures.txt
 
 # measurement test cases
 cases:
