@@ -109,7 +109,7 @@ figures: logic layout gnuplot | doc/runs
 	@echo "# written by make figures on $$(date -u +%F): the runs behind the datasheet's plots" > doc/runs/figures.txt
 	signoff sim --out $(FIGURES)/linearity $(CONFIG) linearity --corner tt > $(FIGURES)/linearity.log 2>&1 & linearity=$$!; \
 	signoff sim --out $(FIGURES)/calibration $(CONFIG) calibration --corner tt --samples 0 > $(FIGURES)/calibration.log 2>&1; \
-	calibration=$$?; wait $$linearity; linearity=$$?; tail -3 $(FIGURES)/linearity.log $(FIGURES)/calibration.log; \
+	calibration=$$?; wait $$linearity; linearity=$$?; tail -n 3 $(FIGURES)/linearity.log $(FIGURES)/calibration.log; \
 	test $$linearity = 0 -a $$calibration = 0
 	signoff sim --out $(FIGURES)/noise -j 2 $(CONFIG) noise --corner tt --at temp=0,10,20,30,40,50,60,70 > $(FIGURES)/noise.log 2>&1 \
 		|| { tail -20 $(FIGURES)/noise.log; exit 1; }

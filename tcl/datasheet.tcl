@@ -351,15 +351,22 @@ proc datasheet::table_row {row configuration values label} {
         lappend cells [expr {[llength $notes] ? "[number $value] ([join $notes {, }])" : [number $value]}]
     }
 
-    set run [expr {[llength $entries] ? "$label, bench ``$bench``" : "not in $label"}]
     set unspecified [lmap corner $missing {expr {$corner in $specified ? [continue] : $corner}}]
     set unrun [lmap corner $missing {expr {$corner in $specified ? $corner : [continue]}}]
-    if {[llength $unspecified]} {
-        set reason [expr {[dict exists $fields reason] ? [dict get $fields reason] : "the row names [series $specified] only"}]
-        append run "; not run at [series $unspecified], because $reason"
-    }
-    if {[llength $unrun] && [llength $entries]} {
-        append run "; not run at [series $unrun] in this run"
+    set reason [expr {[dict exists $fields reason] ? " ([dict get $fields reason])" : ""}]
+    if {[llength $entries]} {
+        set run "bench ``$bench``, $label"
+        if {[llength $unspecified]} {
+            append run "; the row is taken at [series $specified] only$reason"
+        }
+        if {[llength $unrun]} {
+            append run "; [series $unrun] not run in this run"
+        }
+    } else {
+        set run "bench ``$bench``, not run in $label"
+        if {[llength $unspecified]} {
+            append run "; the row is taken at [series $specified] only$reason"
+        }
     }
 
     set about [expr {[dict exists $fields about] ? [dict get $fields about] : $row}]

@@ -50,7 +50,7 @@ proc electrons {times current edge} {
 }
 
 proc group {value} {
-    set digits [format %.0f $value]
+    set digits [format %.0f [expr {round($value / 10.0) * 10}]]
     while {[regsub {^(-?\d+)(\d{3})} $digits {\1,\2} digits]} {}
     return $digits
 }
@@ -60,13 +60,13 @@ proc pulses {} {
     global options
     set raw [need [file join [dict get $options input] spec linearity tt linearity.raw]]
     set plots [measure::read_raw $raw]
-    if {[llength $plots] != 9} {
-        error "$raw holds [llength $plots] runs, not the 9 of the linearity bench"
+    if {[llength $plots] != 8} {
+        error "$raw holds [llength $plots] runs, not the 8 of the linearity bench"
     }
     set data ""
     set lines {}
     set index 0
-    foreach plot [lrange $plots 1 end] {
+    foreach plot $plots {
         set times [dict get $plot columns time]
         set s [dict get $plot columns v(xchain.s)]
         set edge [measure::edge $times [dict get $plot columns v(charge_source)]]
@@ -147,7 +147,9 @@ proc calibration {} {
         }
     }
     set data "# time (us), s - vbl (mV), vth - vbl (mV), trim code, done (V)\n"
+    set codes ""
     set last -1
+    set last_code ""
     foreach t [dict get $columns time] s [dict get $columns v(s)] vbl [dict get $columns v(vbl)] \
             vth [dict get $columns v(vth)] done [dict get $columns v(done)] half [dict get $columns v(half)] \
             t4 [dict get $columns v(trim4)] t3 [dict get $columns v(trim3)] t2 [dict get $columns v(trim2)] \
@@ -162,11 +164,16 @@ proc calibration {} {
         set last $t
         set magnitude [expr {8 * ($t3 > $half) + 4 * ($t2 > $half) + 2 * ($t1 > $half) + ($t0 > $half)}]
         set code [expr {$t4 > $half ? -$magnitude : $magnitude}]
+        if {$code ne $last_code} {
+            append codes [format "%.5g %d\n" [expr {$t * 1e6}] $code]
+            set last_code $code
+        }
         append data [format "%.5g %.5g %.5g %d %.4g\n" [expr {$t * 1e6}] [expr {($s - $vbl) * 1e3}] \
             [expr {($vth - $vbl) * 1e3}] $code $done]
     }
+    append codes [format "%.5g %d\n" 75 $last_code]
     set data_file [file join [dict get $options data] calibration.dat]
-    write_file $data_file $data
+    write_file $data_file "$data\n\n# time (us), trim code, where it changes\n$codes"
     set data_name [file normalize $data_file]
     plot calibration [dict get $options png] [subst {
 set multiplot layout 3,1 title [title "Calibration at tt, nominal sample\n[dict get $options run]"]
@@ -177,20 +184,22 @@ set format x ''
 set tmargin 0.5
 set bmargin 0.5
 set ylabel 'mV from vbl'
-set key right top
-plot '$data_name' using 1:2 with lines lw 1.2 title 's - vbl', \\
-     '' using 1:3 with lines lw 1.2 title 'vth - vbl'
+set yrange \[-60:60\]
+set ytics 30
+set key horizontal center top
+plot '$data_name' index 0 using 1:2 with lines lw 1.2 title 's - vbl', \\
+     '' index 0 using 1:3 with lines lw 1.2 title 'vth - vbl'
 set ylabel 'trim code'
 set yrange \[-16:16\]
 set ytics 8
-plot '$data_name' using 1:4 with steps lw 1.5 lc rgb '#006000' notitle
+plot '$data_name' index 1 using 1:2 with steps lw 1.5 lc rgb '#006000' notitle
 set format x '%g'
 set bmargin 3
 set xlabel 'time (us)'
 set ylabel 'done (V)'
 set yrange \[-0.2:2.2\]
 set ytics 1
-plot '$data_name' using 1:5 with lines lw 1.5 lc rgb '#800080' notitle
+plot '$data_name' index 0 using 1:5 with lines lw 1.5 lc rgb '#800080' notitle
 unset multiplot
 }]
 }
@@ -228,8 +237,9 @@ proc histogram {} {
             dict incr counts [expr {int(floor($value / $width))}]
         }
         append data "# $corner, [llength $values] samples, bins of $width e-\n"
-        foreach bin [lsort -integer [dict keys $counts]] {
-            append data "[expr {($bin + 0.5) * $width}] [dict get $counts $bin]\n"
+        set bins [lsort -integer [dict keys $counts]]
+        for {set bin [expr {[lindex $bins 0] - 1}]} {$bin <= [lindex $bins end] + 1} {incr bin} {
+            append data "[expr {($bin + 0.5) * $width}] [expr {[dict exists $counts $bin] ? [dict get $counts $bin] : 0}]\n"
         }
         append data "\n\n"
         lappend series "data index $index using 1:2 with histeps lw 1.5 title '$corner ([llength $values])'"

@@ -59,6 +59,8 @@ The tests: the Tcl measurement suite, then the whole sign-off of every configura
 
     make test
 
+The datasheet, `doc/datasheet.rst`, is generated from `doc/datasheet.rst.in` by `make datasheet VALUES=build/signoff/channel/spec/values.csv RUN="the .ci/run of DATE on commit X"`, which fills its tables from the values that a sign-off leaves and its other figures from the records under `doc/runs/`, and fails on any that is missing (`DRAFT=1` marks them in the text instead). `make figures` runs the linearity, noise and calibration benches at tt into `build/figures/`, plots them into `doc/plot_*.png` with gnuplot (installed from gnuplot-nox when missing), names each run in `doc/runs/figures.txt`, and plots the histogram of threshold errors from the model's record `doc/runs/model_threshold.txt`.
+
 Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off.
 
 ## Tools
@@ -71,6 +73,7 @@ Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make b
 | Tcl 8.6 with tcltest | measurements (`tcl/measure`), bench post steps (`tcl/post`), tests (`tests/`) |
 | SKY130A PDK under `$PDK_ROOT` | sky130_fd_pr devices and sky130_fd_sc_hd cells at the logic boundary |
 | Magic 8.3 | draws the front end from the kit's device generators (`layout/*.tcl`), and extracts it for signoff |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots (`make figures` installs it when missing) |
 | netgen and KLayout | LVS and DRC inside signoff; KLayout's Python module (`$PYTHON_EXE`) renders the pictures (`layout/plot.py`) |
 
 `.ci/run` installs what is missing, builds the logic and the layout, and runs `make test`.
