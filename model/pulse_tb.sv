@@ -22,7 +22,7 @@ module pulse_tb #(
   real i_in = 0.0, vbl = VBL;
   real a, i_x, m, s;
 
-  csa_model #(.CF(CF), .STEP(STEP)) csa (.i_in(i_in), .a(a), .i_x(i_x));
+  csa_model #(.CF(CF), .STEP(STEP)) csa (.i_in(i_in), .hold(1'b0), .a(a), .i_x(i_x));
   multiplier_model #(.CF2(CF2), .R2(R2), .RISE(RISE), .STEP(STEP)) multiplier (.i_x(i_x), .vbl(vbl), .m(m));
   shaper_model #(.K(K), .TAU(TAU), .W0(W0), .Q(Q), .STEP(STEP)) shaper (.m(m), .vbl(vbl), .s(s));
 

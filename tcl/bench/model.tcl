@@ -89,7 +89,7 @@ set delay [expr {([measure::crossing $times $hit $half_supply 30e-6 32e-6 rising
 set release [expr {([measure::crossing $times $hit $half_supply 32e-6 34e-6 falling] - 32.0005e-6) * 1e9}]
 
 # the parameters, for the model here and for the make targets that run the model at this corner
-set parameters [dict create CF $cf CF2 $cf2 R2 $r2 RISE $rise K $gain TAU $tau W0 $w0 Q $q \
+set parameters [dict create CF $cf A_REST $a_rest CF2 $cf2 R2 $r2 RISE $rise K $gain TAU $tau W0 $w0 Q $q \
     OFFSET [expr {$offset * 1e-3}] LSB [expr {$lsb * 1e-3}] HALF $half DELAY [expr {$delay * 1e-9}]]
 set channel [open model_parameters.txt w]
 dict for {name value} $parameters {
