@@ -12,6 +12,13 @@ Clock edges counted twice
     Icarus took both 0 to X and X to 1 as rising edges. The input bridge now has one
     threshold at half the supply.
 
+A short cal_en pulse erased the trim
+    A rising cal_en cleared the sign and magnitude and started the 32-clock wait, and the
+    logic searched only if cal_en was still high at its end. A pulse of under 3.3 us
+    therefore raised done again with trim at zero, 5.3 LSB off in the logic bench's case
+    with an offset of 5.3 LSB. The code is now cleared when the search starts, so a pulse
+    that has ended by then leaves the code found before it, and the logic bench has the case.
+
 Bias
 ----
 

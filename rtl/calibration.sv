@@ -89,10 +89,14 @@ module calibration (
           count <= '0;
         end
 
+        // a cal_en pulse that has ended by the end of the wait keeps the code found before it
         SETTLING:
         if (count == WAIT_CLOCKS - 1) begin
-          if (enable_sync) state <= SEARCHING;
-          else state <= FINISHED;
+          if (enable_sync) begin
+            state <= SEARCHING;
+            sign <= 1'b0;
+            magnitude <= '0;
+          end else state <= FINISHED;
           count <= '0;
           bit_index <= '0;
           votes <= '0;
@@ -113,11 +117,7 @@ module calibration (
 
         FINISHED: begin
           count <= '0;
-          if (enable_rise) begin
-            state <= SETTLING;
-            sign <= 1'b0;
-            magnitude <= '0;
-          end
+          if (enable_rise) state <= SETTLING;
         end
       endcase
     end

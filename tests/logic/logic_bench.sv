@@ -176,6 +176,32 @@ module logic_bench;
     check(searched.peaking === first_code, "searched: shaper code changed by the search");
   end
 
+  // a cal_en pulse shorter than the wait after a calibration: no search, and the code stays
+  localparam int PULSE_RISE = SEARCH_DONE + 20;
+  logic pulse_enable = 1'b1;
+
+  bench_channel #(.OFFSET(5.3)) pulsed (.clk, .rst_n, .cal_en(pulse_enable), .drifted(1'b0), .edges);
+
+  initial begin
+    logic [4:0] found;
+
+    until_edge(SEARCH_DONE + 5);
+    found = pulsed.trim;
+    #(PERIOD / 3) pulse_enable = 1'b0;
+    until_edge(PULSE_RISE);
+    #(PERIOD / 3) pulse_enable = 1'b1;
+    until_edge(PULSE_RISE + 10);
+    #(PERIOD / 3) pulse_enable = 1'b0;
+
+    until_edge(PULSE_RISE + 3 + WAIT_CLOCKS + 10);
+    check(pulsed.done_fall > PULSE_RISE && pulsed.done_fall <= PULSE_RISE + 3,
+          $sformatf("pulsed: done fell %0d clocks after cal_en rose", pulsed.done_fall - PULSE_RISE));
+    check(pulsed.done === 1'b1, "pulsed: done low after a short cal_en pulse");
+    check(pulsed.trim === found, $sformatf("pulsed: trim %b after a short cal_en pulse, %b before", pulsed.trim, found));
+    check(magnitude(pulsed.residual) <= 0.5 + TOLERANCE,
+          $sformatf("pulsed: residual %.3f LSB at offset 5.3 LSB, trim %b", pulsed.residual, pulsed.trim));
+  end
+
   // offsets across the trim range
   for (genvar step = 0; step <= 124; step++) begin : sweep
     localparam real OFFSET = -15.5 + 0.25 * step;
