@@ -20,9 +20,13 @@ simulate model_front $blocks 1
 simulate model_shaper $blocks 1
 simulate model_discriminator $blocks 1
 
-# csa and multiplier from the 9,000 e- charge: the step at a, and m's decay and area. A lag keeps the
+# csa and multiplier from the first charge: the step at a, and m's decay and area. A lag keeps the
 # area of the ideal step, so the step is the area over the decay time, and the lag is what the area misses
-lassign [measure::read_raw model_front.raw] small large
+set plots [measure::read_raw model_front.raw]
+if {[llength $plots] != 2} {
+    error "model_front.raw holds [llength $plots] runs, not 2"
+}
+lassign $plots small large
 set parameter [charge_run $small]
 set times [dict get $parameter times]
 set edge [dict get $parameter edge]
