@@ -131,11 +131,26 @@ The front end is drawn by one Magic script a cell under `layout/`, from the kit'
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once. The code is cleared when the search itself starts, after the wait, so a cal_en pulse that has ended by then raises done again with the code of the last search.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.42, 1.52 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 1 to 51 e- of the baseline once the supply is up (`make slow-ramp` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 79 us after the supply passes 90%. The three runs took about 76 minutes of wall time side by side.
 
 The photon beam must be off from power-up, or from the rise of cal_en, until done: pulses during the search pull the code to one end of its range. At 1 Mcount/s of 18,000 e- photons the code was -15 at tt, ss_cold and ff_hot, with threshold errors of 1,643 to 1,829 e- (`make beam-on` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/beam_on.txt`).
+
+## Model
+
+`model/` holds a real-number SystemVerilog model of the channel, one module a block, which runs in Icarus around `rtl/calibration.sv` itself. Each block reads as its equation, stepped every nanosecond:
+
+| module | equation | parameters |
+|---|---|---|
+| `csa_model` (`csa.sv`) | Cf da/dt = i_in + Ib - i_scfet(a), i_scfet = Ib exp((a - a_rest)/(n vt)), i_x = 8 (Cf da/dt + i_scfet); hold ties a to a_rest | CF, A_REST, IB, SLOPE |
+| `multiplier_model` (`multiplier.sv`) | Cf2 dm0/dt = -i_x - (m0 - vbl)/R2, and m follows m0 with one lag that lumps the settling of the csa and multiplier loops | CF2, R2, RISE |
+| `shaper_model` (`shaper.sv`) | one real pole and a complex pair with gain K about vbl: tau dy1/dt = (m - vbl) - y1, y'' + (w0/q) y' + w0^2 y = K w0^2 y1 | K, TAU, W0, Q |
+| `discriminator_model` (`discriminator.sv`) | hit while s + noise lies under the threshold node (vbl while cal is high, else vth) plus the offset and the trim, whose half unit works against the sign while cal is high, after a delay | OFFSET, LSB, HALF, DELAY |
+| `rc_timer_model` (`rc_timer.sv`) | elapsed once timing has been high for RC ln 4 | RC |
+| `channel_model` (`channel.sv`) | the blocks and the calibration logic | all of them |
+
+The bench `model` takes the parameters from the transistors at its corner, with the drawn blocks extracted, through three short decks: the chain with its controls held and a charge of about 9,000 e- (Cf from the step at a; m's decay time from its exponential tail, its step from its area over the decay time, so Cf2 = 8 Q tau_d / area and R2 = tau_d / Cf2, and the lag from the area that the tail misses), the shaper driven at m from 100 Ohm at the baseline with the discriminator as its load (an all-pole fit of its AC response from 10 kHz to 5 MHz, factored into the real pole and the pair), and the discriminator with its trim DAC on ramps of 2 mV/us up and down about vbl at codes 0, +8 and -8 and with cal high (offset, LSB and half unit from the means of the rising and falling flips) and a step to 5 mV under vbl (delay). It writes the parameters into its run folder, runs the model on 18,000 e-, and runs the chain on transistors with the same charge, whose peak the model's must match within 3% (row model_agreement). The model's shaper and the transistor runs hold code 1 of the shaper, as the noise, linearity and tail benches do. IB and SLOPE keep their typical values: the copies cancel the SCFET's discharge, so its slope never reaches s, and IB only moves the baseline by 8 IB R2 K, which the calibration trims. The model's figures are the model's: the Poisson train, the spread of the threshold error with the search noise and the drift per pA of leakage are make targets, recorded under `doc/runs/`.
 
 ## Verification
 
@@ -156,9 +171,11 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
-| logic | the calibration logic in Icarus, at tt only, since no corner bears on it, around the discriminator's real-number model (`model/discriminator.sv`) with s at the baseline: power-up with cal_en low and high, a search from a rising cal_en after the offset has moved, offsets of -15.5 to +15.5 LSB in quarter steps (residual within half an LSB), done at its clock and within 18 us of the release of reset (the 20 us budget less bias_ok's 2 us), and the shaper code at replica counts of 24 to 47 and with no elapsed; then the reset test, which starts every register that Yosys finds in the RTL at 0, at 1 and unknown and counts output bits that are unknown or differ between the three runs | bench_failures, reset_unknowns |
+| model | block decks at the corner for the model's parameters, the model on 18,000 e-, the chain on transistors with the same charge | peak_error_pct, the parameters (cf_ff, cf2_ff, r2_mohm, decay_ns, rise_ns, shaper_gain, shaper_tau_ns, shaper_f0_mhz, shaper_q, offset_mv, lsb_mv, half_lsb, delay_ns) |
+| logic | the calibration logic in Icarus, at tt only, since no corner bears on it, around the discriminator's real-number model (`model/discriminator.sv`) with s at the baseline: power-up with cal_en low and high, a search from a rising cal_en after the offset has moved, a cal_en pulse shorter than the wait that must keep the code, offsets of -15.5 to +15.5 LSB in quarter steps (residual within half an LSB), done at its clock and within 18 us of the release of reset (the 20 us budget less bias_ok's 2 us), and the shaper code at replica counts of 24 to 47 and with no elapsed; then the reset test, which starts every register that Yosys finds in the RTL at 0, at 1 and unknown and counts output bits that are unknown or differ between the three runs | bench_failures, reset_unknowns |
+| flow | the kit's stock OpenROAD flow (`flow/`) on `rtl/calibration.sv`, platform sky130hd, 10 MHz, slow and fast corners with a 5% derate, at tt only since the flow times its own corners | setup_slack_ns, hold_slack_ns (worst of both corners after routing), drc_errors (the detailed router's violations) |
 
-The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes. The logic bench's own Tcl, which reads the figures and finds the registers in Yosys's netlist, is tested by `tests/logic.test` on hand-written cases in the same folder.
+The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners, exponential decay, all-pole fit of a response and its factoring into a real pole and a pair), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes. The logic bench's own Tcl, which reads the figures and finds the registers in Yosys's netlist, is tested by `tests/logic.test` on hand-written cases in the same folder.
 
 Open items, rows not met yet and parts not built yet, are listed in `signoff/pending`. The review of the plan and the cases it raised are in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
