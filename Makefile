@@ -133,6 +133,29 @@ figures: logic layout gnuplot | doc/runs
 	tclsh tcl/figures.tcl histogram --input doc/runs/model_threshold.txt --png doc/plot_threshold_error.png --data $(FIGURES)/plots \
 		--run "doc/runs/model_threshold.txt" --record doc/runs/figures.txt
 
+# the real-number model at each corner, two corners at a time; each run starts with the model bench at
+# its corner, and the record holds the model's figures
+MODEL_CORNERS := tt ss_cold ff_hot
+RECORD_STAMP = $$(date -u +%F) (commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with local changes'))
+
+.PHONY: model-threshold model-drift
+
+model-threshold: layout | doc/runs
+	rm -rf build/model_threshold
+	mkdir -p build/model_threshold
+	@echo "# written by make model-threshold on $(RECORD_STAMP): threshold error after calibration in the real-number model, 1,000 samples a corner of the untrimmed offset with the search noise at the discriminator; error is the vth at which hit flips with s at its baseline, less vbl, over the noise bench's gain (code 1 held); sigma is the rms about zero" > doc/runs/model_threshold.txt
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P 2 -I CORNER /usr/bin/time -a -o build/model_threshold/CORNER.log -f 'cpu_user_s_CORNER = %U' \
+		sh -c 'tclsh tcl/model/threshold.tcl CORNER build/model_threshold > build/model_threshold/CORNER.log 2>&1' || true
+	tclsh tcl/model/record.tcl threshold build/model_threshold $(MODEL_CORNERS) | tee -a doc/runs/model_threshold.txt
+
+model-drift: layout | doc/runs
+	rm -rf build/model_drift
+	mkdir -p build/model_drift
+	@echo "# written by make model-drift on $(RECORD_STAMP): drift of the threshold per pA of leakage that appears after calibration, from 0 to 50 pA; model at each corner (flip point), transistors at tt (baseline at s in the tail bench), both over their own gain at s; negative when the threshold falls towards the baseline" > doc/runs/model_drift.txt
+	printf '%s\n' $(MODEL_CORNERS:%=model_%) transistor_tt | xargs -P 2 -I RUN /usr/bin/time -a -o build/model_drift/RUN.log -f 'cpu_user_s_RUN = %U' \
+		sh -c 'run=RUN; tclsh tcl/model/drift.tcl $${run%%_*} $${run#*_} build/model_drift > build/model_drift/RUN.log 2>&1' || true
+	tclsh tcl/model/record.tcl drift build/model_drift $(MODEL_CORNERS) | tee -a doc/runs/model_drift.txt
+
 # measurement test cases
 cases:
 	tclsh tests/cases/make_cases.tcl
