@@ -385,3 +385,39 @@ An empty report from the router
     With no violation left the detailed router writes an empty 5_route_drc.rpt, which reads
     the same as a report cut off. The bench counts the markers in it and fails unless the
     count equals the router's own metric.
+
+Real-number model runs
+----------------------
+
+Threshold error with the search noise
+    The calibration bench's transistors are silent in a transient, so its threshold error is
+    the trim residual alone. With the noise of s added at the discriminator during the
+    search, the model's error after calibration was 87.1, 87.9 and 93.9 e- rms at tt,
+    ss_cold and ff_hot over 1,000 samples a corner, the worst sample -298, -355 and -341 e-,
+    and 9.1, 7.7 and 11.8% of the samples were over the 150 e- limit (``make
+    model-threshold`` of 2026-12-21 on commit c46f2d0). With both noise sources at zero the
+    same 1,000 offsets at tt stayed within half an LSB, 63.3 e- at worst and 36.8 e- rms
+    (the same bench run by hand, 2026-12-21). Each vote sees the whole noise at s,
+    153 e- rms at tt, and three votes 300 ns apart bring it down only to about 74 e- rms
+    (the calibration bench's search spread). The search decides each bit once, so a
+    wrong vote on the sign or a high bit leaves an error that no later bit can take back,
+    and the worst samples lay 2.3 to 2.7 LSB from the baseline. No change has been made
+    yet. The row threshold_error is judged on the noiseless calibration bench, which meets
+    it.
+
+Search noise from a low-pass alone
+    White noise entering at x, through the models of the multiplier and the shaper, had a
+    correlation of +0.33 at 300 ns at tt, where the .noise of the chain gives -0.22. The
+    noise at s peaks near 1 MHz, as series noise at the csa does, since it reaches x through
+    Cf as a derivative. The search noise is now two white sources at x, one differentiated
+    and one flat, through the multiplier's and the shaper's models, and their mix is set
+    from noise-only runs to the rms and the 300 ns correlation of the noise bench at each
+    corner. The differentiated source then carries 74 to 80% of the power, and the
+    correlation at 600 ns lay within 0.02 of the .noise figure at every corner.
+
+Random draws in Icarus
+    $dist_normal is a system function call in Icarus and costs about 3 us of CPU, and each
+    statement of real arithmetic 0.2 to 0.5 us, so a 4 ms noise-only run at 1 ns steps took
+    87 s. The model runs of the threshold error take 5 ns steps, where the 18,000 e- peak at
+    tt comes 0.26% under the 0.5 ns steps of the model bench, and a corner's 1,000 samples
+    take 70 to 100 s.

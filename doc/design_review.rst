@@ -37,7 +37,10 @@ First review
      - serious
      - Recalibration on every rising cal_en; the drift per pA goes into the datasheet. A
        baseline holder would trade this for a rate-dependent shift.
-     - a make target that calibrates at 0 pA and measures at 50 pA comes later
+     - `make model-drift`, recorded in doc/runs/model_drift.txt (2026-12-21, commit f0b1a2b):
+       -2.30, -2.82 and -1.83 e- per pA in the model at tt, ss_cold and ff_hot, and
+       -2.29 e- per pA on the transistors at tt, so 50 pA lowers the threshold by about
+       115 e- at tt
    * - 4
      - A shared VBL carries the shaper's signal current and the multiplier's reference
        gain of 8, so gain and peaking hang on a buffer's impedance.

@@ -135,6 +135,10 @@ bias_ok holds the logic in reset, with hold high, until the bias current runs an
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.42, 1.52 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 1 to 51 e- of the baseline once the supply is up (`make slow-ramp` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 79 us after the supply passes 90%. The three runs took about 76 minutes of wall time side by side.
 
+The calibration bench's transistors are silent in a transient, so its threshold error is the trim residual alone. The real-number model runs the same search 1,000 times a corner with the noise of s added at the discriminator (1,486, 1,262 and 1,845 uV rms at tt, ss_cold and ff_hot, from the noise bench at each corner's temperature) and with the untrimmed offset drawn from the calibration bench's sigma. Its error after calibration was 87.1, 87.9 and 93.9 e- rms, the worst sample -298, -355 and -341 e-, and 9.1, 7.7 and 11.8% of the samples lay over the 150 e- limit (`make model-threshold` of 2026-12-21 on commit c46f2d0, recorded in `doc/runs/model_threshold.txt`, in e- over the gain with code 1 held, as in the calibration bench). With the noise at zero the same offsets at tt stay within half an LSB; see Design notes, Threshold error with the search noise.
+
+Leakage that appears after calibration lowers the threshold, because the chain's DC gain equals its pulse area: by 2.30, 2.82 and 1.83 e- per pA at tt, ss_cold and ff_hot in the model, and by 2.29 e- per pA on the transistors at tt, from the baseline of s in the tail bench's runs at 0 and 50 pA (`make model-drift` of 2026-12-21 on commit f0b1a2b, recorded in `doc/runs/model_drift.txt`). At tt 50 pA moves the threshold by about 115 e-, so cal_en must rise again after the leakage changes.
+
 The photon beam must be off from power-up, or from the rise of cal_en, until done: pulses during the search pull the code to one end of its range. At 1 Mcount/s of 18,000 e- photons the code was -15 at tt, ss_cold and ff_hot, with threshold errors of 1,643 to 1,829 e- (`make beam-on` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/beam_on.txt`).
 
 ## Verification
@@ -191,5 +195,7 @@ CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit 61
 | front_end: csa_loop, tail, multiplier_loop | 3 each | 22, 108 and 21 s | 7, 36 and 7 s |
 
 The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle costs about 0.2 s, because ngspice lowers trtol to 1 when XSPICE devices are present, and the clock cycles are nearly nine tenths of the time points of a calibration run, so its clock bursts stop a few cycles after done (110 cycles for the power-up and 102 for the search, where 125 and 115 ran before; the nominal run at tt gave the same figures, and its CPU fell from 104 to 79 s, `signoff sim signoff/channel.toml calibration --corner tt --samples 0` with other runs beside it). The pulse bench now runs the logic's start-up with the replica timer before its charge, about four times its former CPU.
+
+`make model-threshold` took 762 s of user CPU and 8.5 minutes of wall time, two corners at a time (247 to 259 s a corner, of which about 55 s is the model bench, 40 s the noise bench, 60 s the three noise-only model runs and 70 to 100 s the 1,000 samples), and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench), both on 2026-12-21.
 
 The budgets of CI are met: the whole of CI took 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 69 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
