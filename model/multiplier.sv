@@ -15,9 +15,12 @@ module multiplier_model #(
     output real m
 );
 
-  real m0 = 0.70, decay;
+  real m0, decay;
 
-  initial m = 0.70;
+  initial #0 begin
+    m0 = vbl;
+    m = vbl;
+  end
 
   always #(STEP * 1e9) begin
     decay = $exp(-STEP / (R2 * CF2));
