@@ -385,3 +385,34 @@ An empty report from the router
     With no violation left the detailed router writes an empty 5_route_drc.rpt, which reads
     the same as a report cut off. The bench counts the markers in it and fails unless the
     count equals the router's own metric.
+
+Model photon train
+------------------
+
+Train that never ended
+    The loop that injects each photon's charge walked the arrival list while the arrival
+    was before the end of the step. Past the last photon Icarus read the missing entries as
+    zero, so the loop never stopped and the run hung near its end. The loop now also stops
+    at the photon count.
+
+Random numbers slower than the model
+    In Icarus one ``$random`` call took about 4 us, and a 64-bit xorshift about 10 us, against
+    about 20 us for a whole step of the channel model. The noise and the photons now come from
+    Park and Miller's minimal standard generator in real arithmetic, the noise model draws one
+    gaussian sample every 4 ns, and its shaper copy steps at 4 ns.
+
+Charge of a 5 ns pulse at a 2 ns step
+    The 18,000 e- bench (``model/pulse_tb.sv``) switches its current for 5 ns by a delay, and
+    at a 2 ns step the csa samples it three times, which gives 20% more charge. The train
+    gives each step the charge of the part of the pulse that falls in it, so the charge is
+    the same at any step. Its peaks move by 0.06% from a 1 ns to a 2 ns step at tt.
+
+Noise scaled on a shorter record
+    Scaled on 1 ms of the noise model alone, the noise in a 5 ms train came out 1.2% over
+    the noise of .noise. The scaling run now covers the train's length with the same seed.
+
+Line width that followed the bin
+    The FWHM of a plain histogram of some 700 line photons moved by 20% between bins of 40
+    and 80 e-, because the fullest bin set the half level. The width now comes from eight
+    histograms shifted by an eighth of a bin and averaged, and a deviation over resamples of
+    the photons is recorded beside it.

@@ -69,7 +69,7 @@ The calibration logic through the kit's stock OpenROAD flow, from synthesis to a
 
 The datasheet, `doc/datasheet.rst`, is generated from `doc/datasheet.rst.in` by `make datasheet VALUES=build/signoff/channel/spec/values.csv RUN="the .ci/run of DATE on commit X"`, which fills its tables from the values that a sign-off leaves and its other figures from the records under `doc/runs/`, and fails on any that is missing (`DRAFT=1` marks them in the text instead). `make figures` runs the linearity, noise and calibration benches at tt into `build/figures/`, plots them into `doc/plot_*.png` with gnuplot (installed from gnuplot-nox when missing), names each run in `doc/runs/figures.txt`, and plots the histogram of threshold errors from the model's record `doc/runs/model_threshold.txt`.
 
-Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off.
+Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (recorded in `doc/runs/model_train.txt`), and `make cpu` times every bench of the sign-off.
 
 ## Tools
 
@@ -156,9 +156,12 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
+| model_train (`make model-train`, model figures) | at each corner the model and noise benches on the transistors, then the model in Icarus: calibration at power-up, a 3,000 e- threshold, 5,000 photons at 1 Mcount/s (25% in a 59.3 keV line, the rest from 20 to 160 keV) on 50 pA, with the noise of .noise at s; the line's photons again 2.5 us apart; recorded in `doc/runs/model_train.txt` | pileup_loss_pct, broadening_pct, width_without_e, width_with_e |
 | logic | the calibration logic in Icarus, at tt only, since no corner bears on it, around the discriminator's real-number model (`model/discriminator.sv`) with s at the baseline: power-up with cal_en low and high, a search from a rising cal_en after the offset has moved, offsets of -15.5 to +15.5 LSB in quarter steps (residual within half an LSB), done at its clock and within 18 us of the release of reset (the 20 us budget less bias_ok's 2 us), and the shaper code at replica counts of 24 to 47 and with no elapsed; then the reset test, which starts every register that Yosys finds in the RTL at 0, at 1 and unknown and counts output bits that are unknown or differ between the three runs | bench_failures, reset_unknowns |
 
 The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes. The logic bench's own Tcl, which reads the figures and finds the registers in Yosys's netlist, is tested by `tests/logic.test` on hand-written cases in the same folder.
+
+The photon train's counting and line width (`tcl/model/pileup.tcl`) and its record are tested by `tests/pileup.test` on hand-written runs in `tests/cases/train/` and on gaussian lines of known width.
 
 Open items, rows not met yet and parts not built yet, are listed in `signoff/pending`. The review of the plan and the cases it raised are in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
