@@ -412,7 +412,9 @@ Noise scaled on a shorter record
     the noise of .noise. The scaling run now covers the train's length with the same seed.
 
 Line width that followed the bin
-    The FWHM of a plain histogram of some 700 line photons moved by 20% between bins of 40
-    and 80 e-, because the fullest bin set the half level. The width now comes from eight
-    histograms shifted by an eighth of a bin and averaged, and a deviation over resamples of
-    the photons is recorded beside it.
+    The FWHM of a plain histogram of the 675 line photons counted in the train at tt went
+    from 437 to 533 e- over bins of 20 to 80 e-, and over resamples of the photons it
+    deviated by 74 e- at 40 e- bins, because the fullest bin sets the half level. The width
+    now comes from eight histograms of 60 e- shifted by an eighth of a bin and averaged,
+    which deviated by 36 e- over the same resamples, and that deviation is recorded beside
+    each width.
