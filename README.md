@@ -14,7 +14,7 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (commit 6109ced, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from the `.ci/run` of 2026-12-21 on a clean clone (commit c4f486f, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot; the transistor figures are those of the run of 2026-12-20 on commit 6109ced to the last digit, since no circuit changed between them. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
@@ -38,9 +38,13 @@ Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (comm
 | supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.223 mW | | channel |
 | phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.1, 75.3 and 64.4 deg | 107.4 to 110.4, 66.3 to 82.1 and 62.7 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
 | bias current within 5% after the supply reaches 90% | at most 5 us | 0.97 us | up to 1.10 us | bias_start |
+| model's peak against the transistors', 18,000 e- | at most 3% | 0.48% | 0.48 to 1.37% (ff_hot) | model |
+| failed checks of the logic bench, unknown outputs after reset | 0 | 0 and 0 | | logic |
+| setup and hold slack of the routed logic, slow and fast corners with 5% derate | at least 0 ns | 66.8 and 0.12 ns | | flow |
+| routing violations of the logic | 0 | 0 | | flow |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.36 to 1.56 V | bias_start |
 
-The trim range covers 5.0, 4.7 and 5.7 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 314 e- of it, the shaper 203 e-, the vbls follower 180 e- and the discriminator 118 e-. The stretch threshold error of 80 e- is missed in 1 of 60 samples, at its error with s held 0.3 V low, which lies 20 to 22 e- below the error at the baseline (means over the samples); the residual at the baseline is half an LSB, 62 to 68 e- over the corners, plus the search spread.
+The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.0, 4.7 and 5.7 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 314 e- of it, the shaper 203 e-, the vbls follower 180 e- and the discriminator 118 e-. The stretch threshold error of 80 e- is missed in 1 of 60 samples, at its error with s held 0.3 V low, which lies 20 to 22 e- below the error at the baseline (means over the samples); the residual at the baseline is half an LSB, 62 to 68 e- over the corners, plus the search spread.
 
 The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.74 uV/e- at ss_cold and 9.70 uV/e- at ff_hot, against 8.52 and 10.86 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 83 e- and the untrimmed sigma there 364 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
@@ -188,10 +192,11 @@ Open items, rows not met yet and parts not built yet, are listed in `signoff/pen
 
 ## Run times
 
-Times on this machine (8 cores of an AMD EPYC), as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine.
+Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine, and machines differ: the runs of 2026-12-20 were made on 8 cores of an AMD EPYC, the run of 2026-12-21 on 8 cores of an Intel Xeon at 2.0 GHz, where the tail bench at its three corners, three runs at a time, took 306.6 s of user CPU against the 106.4 s of the record below (`signoff sim -j 3 signoff/channel.toml tail --corner tt,ss_cold,ff_hot`, 2026-12-21), about 2.9 times as much.
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, commit c4f486f, 2026-12-21, 8 cores of the Intel Xeon | 407.9 min user and 3.5 min system | 60.3 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit 6109ced, 2026-12-20 | 135.2 min user and 1.7 min system | 19.7 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit f31f381, 2026-12-20 | 123.1 min user and 1.7 min system | 17.2 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit c7951ee, 2026-12-20 | 126 min user and 1.7 min system | 17.5 min | none |
@@ -211,6 +216,8 @@ CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit 61
 | csa_loop, multiplier_loop, shaper_loop | 3 each | 19, 20 and 23 s | 7 s |
 | bias_start | 3 | 10 s | 3 s |
 | front_end: csa_loop, tail, multiplier_loop | 3 each | 22, 108 and 21 s | 7, 36 and 7 s |
+
+CI's budget of 150 CPU-minutes is missed on the Intel machine: the run of commit c4f486f took 407.9 CPU-minutes, and on 2 cores it would need about 205 minutes, past CI's 120. The benches that came with the model, the logic bench and the flow add about 14 CPU-minutes of it, as measured alone on the same machine on 2026-12-21: the model bench 56 to 60 s a corner, the flow 228 to 254 s with one core, the logic bench 4.5 s, and their faults, which run the model bench at three corners again and the logic bench once, about 3 minutes. The rest is the circuit benches of 2026-12-20, whose 135 CPU-minutes there are about 390 here; two thirds of it is the calibration bench, whose CPU must come down before CI can land on a 2-core machine of this kind.
 
 The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle costs about 0.2 s, because ngspice lowers trtol to 1 when XSPICE devices are present, and the clock cycles are nearly nine tenths of the time points of a calibration run, so its clock bursts stop a few cycles after done (110 cycles for the power-up and 102 for the search, where 125 and 115 ran before; the nominal run at tt gave the same figures, and its CPU fell from 104 to 79 s, `signoff sim signoff/channel.toml calibration --corner tt --samples 0` with other runs beside it). The pulse bench now runs the logic's start-up with the replica timer before its charge, about four times its former CPU.
 
