@@ -42,7 +42,7 @@ module threshold_tb #(
       .OFFSET(OFFSET), .LSB(LSB), .HALF(HALF), .DELAY(DELAY), .STEP(STEP)
   ) channel (.i_in, .vth, .noise, .clk, .rst_n, .cal_en, .s, .hit, .done, .trim);
 
-  search_noise_model #(
+  noise_model #(
       .CF2(CF2), .R2(R2), .RISE(RISE), .K(K), .TAU(TAU), .W0(W0), .Q(Q),
       .SERIES(SERIES), .PARALLEL(PARALLEL), .SEED(NOISE_SEED), .STEP(STEP)
   ) generator (.noise(search_noise));

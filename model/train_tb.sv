@@ -35,7 +35,8 @@ module train_tb #(
     parameter real LEAKAGE = 50e-12,
     parameter real THRESHOLD_E = 3000.0,
     parameter real GAIN = 9.7e-6,
-    parameter real NOISE_SCALE = 0.0,
+    parameter real SERIES = 0.0,
+    parameter real PARALLEL = 0.0,
     parameter integer NOISE_SEED = 2,
     parameter real NOISE_STEP = 4e-9,
     parameter real WINDOW = 700e-9,
@@ -59,7 +60,8 @@ module train_tb #(
   ) channel (.i_in, .vth, .noise, .clk, .rst_n, .cal_en, .s, .hit, .done, .trim);
 
   noise_model #(
-      .SEED(NOISE_SEED), .SCALE(NOISE_SCALE), .DECAY(R2 * CF2), .K(K), .TAU(TAU), .W0(W0), .Q(Q), .STEP(NOISE_STEP)
+      .CF2(CF2), .R2(R2), .RISE(RISE), .K(K), .TAU(TAU), .W0(W0), .Q(Q),
+      .SERIES(SERIES), .PARALLEL(PARALLEL), .SEED(NOISE_SEED), .STEP(NOISE_STEP)
   ) noise_source (.noise);
 
   // power-up: 10 MHz clock until a little after done, reset released at 2 us

@@ -85,6 +85,94 @@ test model-noise-mix-garbled {a missing rms fails} -body {
     model::noise_mix 1.0 0.0 {{} -0.4} {1.0 0.4}
 } -returnCodes error -match glob -result {*not a number*}
 
+# fitting the noise model
+
+# a stand-in for the noise runs: the sources are independent, the series one at 2 mV rms and -0.4 at 300 ns
+# for 1 nA a step, the parallel one at 1 mV and +0.4; it records each call in ::noise_calls
+proc linear_run {cross name series parallel} {
+    lappend ::noise_calls $name
+    set series_power [expr {($series / 1e-9 * 2e-3) ** 2}]
+    set parallel_power [expr {($parallel / 1e-9 * 1e-3) ** 2}]
+    set power [expr {$series_power + $parallel_power}]
+    set lagged [expr {-0.4 * $series_power + 0.4 * $parallel_power}]
+    if {$series > 0 && $parallel > 0} {
+        set power [expr {$power * (1.0 + $cross)}]
+    }
+    dict create rms [expr {sqrt($power)}] correlations [dict create 100 0.9 300 [expr {$lagged / $power}] 600 0.1]
+}
+
+set noise_goal [dict create rms 2e-3 correlations [dict create 100 0.5 300 0.0 600 -0.1]]
+
+test model-fit-known {a target at the mean correlation takes half its power from each source} -body {
+    set noise_calls {}
+    set fit [model::fit_noise $noise_goal {linear_run 0.0}]
+    list $noise_calls [near [dict get $fit series] [expr {sqrt(0.5) * 1e-9}] 1e-21] \
+        [near [dict get $fit parallel] [expr {sqrt(2.0) * 1e-9}] 1e-21] [near [dict get $fit series_pct] 50.0 1e-9] \
+        [near [dict get $fit statistics rms] 2e-3 1e-15] [near [dict get $fit statistics correlations 300] 0.0 1e-12]
+} -result {{series parallel mix} 1 1 1 1 1}
+
+test model-fit-series {a target at the series source's correlation takes it alone} -body {
+    set fit [model::fit_noise [dict create rms 1e-3 correlations {300 -0.4}] {linear_run 0.0}]
+    list [near [dict get $fit series] 0.5e-9 1e-21] [dict get $fit parallel] [dict get $fit series_pct]
+} -result {1 0.0 100.0}
+
+test model-fit-missed {a mix whose run misses the rms by more than 3% fails} -body {
+    model::fit_noise $noise_goal {linear_run 0.07}
+} -returnCodes error -match glob -result {the noise model misses its target: 2068.8 uV rms and 0.000 at 300 ns, against 2000.0 uV and 0.000}
+
+test model-fit-close {a mix within 3% of the rms passes} -body {
+    near [dict get [model::fit_noise $noise_goal {linear_run 0.05}] statistics rms] [expr {2e-3 * sqrt(1.05)}] 1e-15
+} -result 1
+
+test model-fit-outside {a target beyond both sources' correlations fails} -body {
+    model::fit_noise [dict create rms 1e-3 correlations {300 0.6}] {linear_run 0.0}
+} -returnCodes error -match glob -result {*lies outside*}
+
+set noise_log "rms_v = 1.481877e-03
+mean_v = 1.047788e-06
+correlation_100ns = 0.457911
+correlation_300ns = -0.217645
+correlation_600ns = -0.022798
+samples = 799880
+noise_tb.sv:84: \$finish called at 4020002500 (1ps)"
+
+test model-noise-statistics {the rms and each lag's correlation of a noise run} -body {
+    model::noise_statistics $noise_log
+} -result {rms 1.481877e-03 correlations {100 0.457911 300 -0.217645 600 -0.022798}}
+
+test model-noise-statistics-missing {a run without the correlation at 600 ns fails} -body {
+    model::noise_statistics [string map {"correlation_600ns = -0.022798" ""} $noise_log]
+} -returnCodes error -result {the log has no number for correlation_600ns}
+
+# white noise of 1 uV/rtHz up to 1 MHz: 1 mV rms, and a correlation of sin(2 pi B t) / (2 pi B t)
+proc white_raw {name} {
+    set text "Title: white noise up to 1 MHz\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+    append text "No. Variables: 2\nNo. Points: 1001\nVariables:\n\t0\tfrequency\tfrequency\n"
+    append text "\t1\tonoise_spectrum\tvoltage\nValues:\n"
+    for {set point 0} {$point <= 1000} {incr point} {
+        append text [format " %d\t%.15e\n\t%.15e\n" $point [expr {$point * 1e3}] 1e-6]
+    }
+    makeFile $text $name
+}
+
+test model-noise-target {rms and correlations of a white band} -body {
+    set target [model::noise_target [white_raw white.raw]]
+    set answers {}
+    foreach lag {100 300 600} {
+        set x [expr {2 * acos(-1) * 1e6 * $lag * 1e-9}]
+        lappend answers [near [dict get $target correlations $lag] [expr {sin($x) / $x}] 1e-3]
+    }
+    list [near [dict get $target rms] 1e-3 1e-9] {*}$answers
+} -result {1 1 1 1}
+
+test model-corner-temperature {each corner's temperature from the specification} -body {
+    lmap corner {tt ss_cold ff_hot} {model::corner_temperature $corner}
+} -result {27 0 70}
+
+test model-corner-unknown {a corner the specification lacks fails} -body {
+    model::corner_temperature nokit_cold
+} -returnCodes error -match glob -result {no corner nokit_cold in *}
+
 # baselines of the tail runs
 
 # a run at a baseline with a 10 mV pulse after a charge of 1,000 e- at 1 us

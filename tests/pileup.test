@@ -138,14 +138,4 @@ test train-record-untimed {a corner whose time is missing fails the record} -bod
     train::record [file join $cases record_untimed] {tt}
 } -returnCodes error -match glob -result {*tt.time is missing}
 
-# corners
-
-test train-corner-temperature {each corner's temperature from the specification} -body {
-    lmap corner {tt ss_cold ff_hot} {train::corner_temperature $corner}
-} -result {27 0 70}
-
-test train-corner-unknown {a corner the specification lacks fails} -body {
-    train::corner_temperature nokit_cold
-} -returnCodes error -match glob -result {no corner nokit_cold in *}
-
 cleanupTests

@@ -5,8 +5,13 @@ package require measure
 namespace eval model {
     variable root $::root
     variable config signoff/channel.toml
+    variable limits signoff/channel.limits.toml
     variable parameter_names {CF A_REST CF2 R2 RISE K TAU W0 Q OFFSET LSB HALF DELAY}
     variable chain {csa multiplier shaper discriminator rc_timer channel}
+
+    # lags of the noise's correlation in ns; the noise model is fitted at the middle one
+    variable noise_lags {100 300 600}
+    variable fitted_lag [lindex $noise_lags 1]
 }
 
 # running the benches
@@ -51,6 +56,27 @@ proc model::figure {figures name} {
     return [dict get $figures $name]
 }
 
+# the corner's temperature from the specification's corners
+proc model::corner_temperature {corner} {
+    variable root
+    variable limits
+    set channel [open [file join $root $limits] r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach block [lrange [split $text "\["] 1 end] {
+        if {[regexp {^\[corner\]\]} "\[$block"] && [regexp -line "^name\\s*=\\s*\"$corner\"" $block]} {
+            if {![regexp -line {^temp\s*=\s*(-?[0-9.]+)\s*$} $block -> found]} {
+                error "corner $corner has no temp in $limits"
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "no corner $corner in $limits"
+    }
+    return $found
+}
+
 # the parameters that the model bench wrote, 'NAME = value', each of the channel model's names once
 proc model::read_parameters {path} {
     variable parameter_names
@@ -87,9 +113,9 @@ proc model::corner_parameters {corner out} {
     read_parameters [file join $out spec model $corner model_parameters.txt]
 }
 
-# a model top compiled with its parameters and run in Icarus, as folder/name.vvp and name.log; the text
-# it printed
-proc model::icarus {folder name top files parameters} {
+# a model top compiled with its parameters and run in Icarus with the plusargs given, as folder/name.vvp
+# and name.log; the text it printed
+proc model::icarus {folder name top files parameters args} {
     variable root
     set sources [lmap file $files {file join $root model $file.sv}]
     lappend sources [file join $root rtl calibration.sv]
@@ -99,7 +125,7 @@ proc model::icarus {folder name top files parameters} {
     }
     set image [file join $folder $name.vvp]
     exec iverilog -g2012 -s $top -o $image {*}$arguments {*}$sources 2>@1
-    if {[catch {exec vvp -n $image} log]} {
+    if {[catch {exec vvp -n $image {*}$args 2>@1} log]} {
         error "vvp $name.vvp failed:\n$log"
     }
     set channel [open [file join $folder $name.log] w]
@@ -182,8 +208,29 @@ proc model::statistics {values bounds} {
     return $result
 }
 
-# the target of the search noise from the noise bench's .noise: rms at s and correlation at each lag
-proc model::noise_target {path lags} {
+# the noise bench at the corner's own temperature: its figures, the gain in V/e-, and the rms and the
+# correlation at each lag from the .noise of s in its noise.raw
+proc model::corner_noise {corner out} {
+    set temperature [corner_temperature $corner]
+    set figures [bench_figures [signoff_bench noise $corner $out --at temp=$temperature] noise $corner]
+    set raw [glob -nocomplain [file join $out spec noise * noise.raw]]
+    if {[llength $raw] != 1} {
+        error "[llength $raw] noise.raw files under $out, not 1"
+    }
+    set noise [noise_target [lindex $raw 0]]
+    set noise_uv [figure $figures noise_uv]
+    if {abs([dict get $noise rms] * 1e6 - $noise_uv) > 1e-3 * $noise_uv} {
+        error "noise.raw gives [dict get $noise rms] V rms, the bench $noise_uv uV"
+    }
+    dict set noise temperature $temperature
+    dict set noise noise_uv $noise_uv
+    dict set noise gain [expr {[figure $figures gain_uv_per_e] * 1e-6}]
+    return $noise
+}
+
+# rms and correlation at each lag of the output noise spectrum in a raw file of .noise
+proc model::noise_target {path} {
+    variable noise_lags
     set plots [measure::read_raw $path]
     set frequencies [measure::vector $plots frequency]
     set densities [measure::vector $plots onoise_spectrum]
@@ -192,11 +239,11 @@ proc model::noise_target {path lags} {
             d0 [lrange $densities 0 end-1] d1 [lrange $densities 1 end] {
         set power [expr {$power + 0.5 * ($d0 * $d0 + $d1 * $d1) * ($f1 - $f0)}]
     }
-    set target [dict create rms [expr {sqrt($power)}]]
-    foreach lag $lags {
-        dict lappend target correlations [measure::correlation $frequencies $densities $lag]
+    set correlations [dict create]
+    foreach lag $noise_lags {
+        dict set correlations $lag [measure::correlation $frequencies $densities [expr {$lag * 1e-9}]]
     }
-    return $target
+    dict create rms [expr {sqrt($power)}] correlations $correlations
 }
 
 # scales of two independent noise sources, each measured alone at scale 1 as {rms correlation}, whose
@@ -220,6 +267,60 @@ proc model::noise_mix {rms correlation first second} {
         error "noise_mix: a correlation of $correlation lies outside the sources' $first_correlation and $second_correlation"
     }
     list [expr {$rms * sqrt($share) / $first_rms}] [expr {$rms * sqrt(1.0 - $share) / $second_rms}]
+}
+
+# SERIES and PARALLEL of the noise model for a target {rms R correlations {LAG_NS VALUE ...}}: each source
+# alone at 1 nA a step, then their mix with the target's rms and correlation at the fitted lag, whose own run
+# must come within 3% and 0.03. run is a command prefix that takes a name, SERIES and PARALLEL and returns
+# the run's statistics in the target's form
+proc model::fit_noise {target run} {
+    variable fitted_lag
+    set rms [dict get $target rms]
+    set correlation [dict get $target correlations $fitted_lag]
+    set sources {}
+    foreach name {series parallel} scales {{1e-9 0.0} {0.0 1e-9}} {
+        set alone [{*}$run $name {*}$scales]
+        lappend sources [list [expr {[dict get $alone rms] / 1e-9}] [dict get $alone correlations $fitted_lag]]
+    }
+    lassign [noise_mix $rms $correlation {*}$sources] series parallel
+    set mixed [{*}$run mix $series $parallel]
+    set mixed_rms [dict get $mixed rms]
+    set mixed_correlation [dict get $mixed correlations $fitted_lag]
+    if {abs($mixed_rms / $rms - 1) > 0.03 || abs($mixed_correlation - $correlation) > 0.03} {
+        error "the noise model misses its target: [format %.1f [expr {$mixed_rms * 1e6}]] uV rms and\
+            [format %.3f $mixed_correlation] at $fitted_lag ns, against [format %.1f [expr {$rms * 1e6}]] uV\
+            and [format %.3f $correlation]"
+    }
+    set series_power [expr {($series * [lindex $sources 0 0]) ** 2}]
+    set share [expr {100.0 * $series_power / ($series_power + ($parallel * [lindex $sources 1 0]) ** 2)}]
+    dict create series $series parallel $parallel series_pct $share statistics $mixed
+}
+
+# rms and correlation at each lag that a run of noise_tb printed
+proc model::noise_statistics {log} {
+    variable noise_lags
+    set correlations [dict create]
+    foreach lag $noise_lags {
+        dict set correlations $lag [logged $log correlation_${lag}ns]
+    }
+    dict create rms [logged $log rms_v] correlations $correlations
+}
+
+# noise_tb in folder as noise_NAME, with settings that give the chain's parameters, STEP, SEED and
+# DURATION
+proc model::noise_run {folder settings name series parallel} {
+    variable noise_lags
+    lassign $noise_lags short middle long
+    set lags [dict create SHORT_LAG ${short}e-9 LAG ${middle}e-9 LONG_LAG ${long}e-9]
+    noise_statistics [icarus $folder noise_$name noise_tb {multiplier shaper noise noise_tb} \
+        [dict merge $settings $lags [dict create SERIES $series PARALLEL $parallel]]]
+}
+
+# the noise model fitted to a corner's noise in folder, at the step, seed and duration that its use takes
+proc model::fitted_noise {folder parameters noise step seed duration} {
+    set settings [dict merge [dict filter $parameters key CF2 R2 RISE K TAU W0 Q] \
+        [dict create STEP $step SEED $seed DURATION $duration]]
+    fit_noise $noise [list model::noise_run $folder $settings]
 }
 
 # baseline of s before the test charge of each tail run, and the gain from the charge of the first:

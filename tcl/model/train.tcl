@@ -5,15 +5,10 @@
 #   tclsh tcl/model/train.tcl --record FOLDER CORNER ...    the record's lines from FOLDER/CORNER/figures.txt
 #                                                           and the times in FOLDER/CORNER.time
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-lappend auto_path [file join $root tcl]
-package require measure
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root tcl model pileup.tcl]
 
 namespace eval train {
-    variable config signoff/channel.toml
-    variable limits signoff/channel.limits.toml
-
     # the train
     variable photons 5000
     variable rate 1e6
@@ -39,8 +34,7 @@ namespace eval train {
     variable step_spacing 3e-6
     variable step_limit_pct 0.2
 
-    variable names {CF A_REST CF2 R2 RISE K TAU W0 Q OFFSET LSB HALF DELAY}
-    variable sources {channel csa multiplier shaper discriminator rc_timer noise}
+    variable sources {channel csa multiplier shaper discriminator rc_timer noise train_tb}
 }
 
 proc train::read_file {path} {
@@ -75,69 +69,6 @@ proc train::read_values {path} {
     return $values
 }
 
-proc train::need {values names path} {
-    foreach name $names {
-        if {![dict exists $values $name]} {
-            error "$path has no $name"
-        }
-    }
-}
-
-# the corner's temperature from the specification's corners
-proc train::corner_temperature {corner} {
-    variable limits
-    global root
-    set found {}
-    foreach block [lrange [split [read_file [file join $root $limits]] "\["] 1 end] {
-        if {[regexp {^\[corner\]\]} "\[$block"] && [regexp -line "^name\\s*=\\s*\"$corner\"" $block]} {
-            if {![regexp -line {^temp\s*=\s*(-?[0-9.]+)\s*$} $block -> found]} {
-                error "corner $corner has no temp in $limits"
-            }
-        }
-    }
-    if {$found eq ""} {
-        error "no corner $corner in $limits"
-    }
-    return $found
-}
-
-# one signoff sim into its own folder, its output kept in a log there
-proc train::signoff_sim {folder log args} {
-    variable config
-    global root
-    file mkdir [file dirname $folder]
-    set status [catch {exec -ignorestderr signoff sim $config {*}$args --out $folder >& $log} message]
-    if {$status} {
-        set tail [lrange [split [string trimright [read_file $log] "\n"] "\n"] end-9 end]
-        error "signoff sim $args failed: $message\n[join $tail \n]"
-    }
-}
-
-proc train::icarus {folder name top parameters} {
-    variable sources
-    global root
-    set files [lmap source [list $top {*}$sources] {file join $root model $source.sv}]
-    lappend files [file join $root rtl calibration.sv]
-    set arguments [lmap {key value} $parameters {string cat -P $top. $key = $value}]
-    exec iverilog -g2012 -s $top -o [file join $folder $name.vvp] {*}$arguments {*}$files 2>@1
-}
-
-proc train::vvp {folder name args} {
-    set status [catch {exec vvp -n [file join $folder $name.vvp] {*}$args 2>@1} output]
-    write_file [file join $folder $name.log] $output\n
-    if {$status} {
-        error "vvp $name failed: $output"
-    }
-    return $output
-}
-
-proc train::logged {text name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
-        error "no number for $name in the log"
-    }
-    return $value
-}
-
 proc train::figure {name value} {
     variable figures
     lappend figures $name $value
@@ -146,7 +77,7 @@ proc train::figure {name value} {
 
 proc train::run_corner {corner folder} {
     foreach name {photons rate seed noise_seed line_kev line_share low_kev high_kev pair_ev threshold_e leakage
-            window spacing step noise_step bin_e shifts resamples step_photons step_spacing step_limit_pct names
+            window spacing step noise_step bin_e shifts resamples step_photons step_spacing step_limit_pct sources
             figures} {
         variable $name
     }
@@ -157,47 +88,19 @@ proc train::run_corner {corner folder} {
     cd $root
     file delete [file join $folder figures.txt]
 
-    # model parameters and noise from the transistors at this corner
-    set temperature [corner_temperature $corner]
-    signoff_sim [file join $folder model_$corner] [file join $folder model.log] model --corner $corner
-    set path [file join $folder model_$corner spec model $corner model_parameters.txt]
-    set model [read_values $path]
-    need $model $names $path
-
-    signoff_sim [file join $folder noise_$corner] [file join $folder noise.log] noise --corner $corner \
-        --at temp=$temperature
-    set runs [glob -nocomplain -type d [file join $folder noise_$corner spec noise ${corner}_*]]
-    if {[llength $runs] != 1} {
-        error "expected one noise run folder at $corner, found [llength $runs]"
-    }
-    set path [file join [lindex $runs 0] post.log]
-    set noise [read_values $path]
-    need $noise {noise_uv gain_uv_per_e enc_e} $path
-    set gain [expr {[dict get $noise gain_uv_per_e] * 1e-6}]
-    set target [expr {[dict get $noise noise_uv] * 1e-6}]
-    set spectrum [measure::read_raw [file join [lindex $runs 0] noise.raw]]
-    set frequencies [measure::vector $spectrum frequency]
-    set densities [measure::vector $spectrum onoise_spectrum]
-
-    set parameters {}
-    foreach name $names {
-        lappend parameters $name [dict get $model $name]
-    }
-
-    # the noise model alone, for its scale
-    set shape [list DECAY [expr {[dict get $model R2] * [dict get $model CF2]}] K [dict get $model K] \
-        TAU [dict get $model TAU] W0 [dict get $model W0] Q [dict get $model Q]]
-    icarus $folder noise train_noise_tb [list {*}$shape SEED $noise_seed STEP $noise_step \
-        DURATION [expr {$photons / $rate}] SHORT_LAG 100e-9 LONG_LAG 300e-9]
-    set log [vvp $folder noise]
-    set scale [expr {$target / [logged $log rms]}]
+    # model parameters and noise from the transistors at this corner, and the noise model fitted over the
+    # train's length
+    set parameters [model::corner_parameters $corner [file join $folder model_$corner]]
+    set noise [model::corner_noise $corner [file join $folder noise_$corner]]
+    set gain [dict get $noise gain]
+    set fit [model::fitted_noise $folder $parameters $noise $noise_step $noise_seed [expr {$photons / $rate}]]
 
     # the step against 1 ns, on the same photons without noise
     set amplitudes {}
     foreach trial_step [list 1e-9 $step] name {step_fine step_train} {
-        icarus $folder $name train_tb [list {*}$parameters STEP $trial_step PHOTONS $step_photons \
-            SPACING $step_spacing SEED $seed GAIN $gain THRESHOLD_E $threshold_e LEAKAGE $leakage WINDOW $window]
-        vvp $folder $name +out=[file join $folder $name.txt]
+        model::icarus $folder $name train_tb $sources [list {*}$parameters STEP $trial_step PHOTONS $step_photons \
+            SPACING $step_spacing SEED $seed GAIN $gain THRESHOLD_E $threshold_e LEAKAGE $leakage WINDOW $window] \
+            +out=[file join $folder $name.txt]
         lappend amplitudes [lmap photon [dict get [pileup::read_run [file join $folder $name.txt]] photons] {
             lindex $photon 3
         }]
@@ -215,12 +118,11 @@ proc train::run_corner {corner folder} {
 
     # the train, and its line's photons far apart
     set common [list {*}$parameters STEP $step NOISE_STEP $noise_step PHOTONS $photons SEED $seed \
-        NOISE_SEED $noise_seed NOISE_SCALE $scale LINE_KEV $line_kev LINE_SHARE $line_share LOW_KEV $low_kev \
-        HIGH_KEV $high_kev PAIR_EV $pair_ev GAIN $gain THRESHOLD_E $threshold_e LEAKAGE $leakage WINDOW $window]
-    icarus $folder train train_tb [list {*}$common RATE $rate]
-    icarus $folder spaced train_tb [list {*}$common SPACING $spacing LINE_ONLY 1]
-    foreach name {train spaced} {
-        vvp $folder $name +out=[file join $folder $name.txt]
+        NOISE_SEED $noise_seed SERIES [dict get $fit series] PARALLEL [dict get $fit parallel] LINE_KEV $line_kev \
+        LINE_SHARE $line_share LOW_KEV $low_kev HIGH_KEV $high_kev PAIR_EV $pair_ev GAIN $gain \
+        THRESHOLD_E $threshold_e LEAKAGE $leakage WINDOW $window]
+    foreach name {train spaced} arguments [list [list RATE $rate] [list SPACING $spacing LINE_ONLY 1]] {
+        model::icarus $folder $name train_tb $sources [list {*}$common {*}$arguments] +out=[file join $folder $name.txt]
         set run($name) [pileup::read_run [file join $folder $name.txt]]
     }
 
@@ -281,13 +183,14 @@ proc train::run_corner {corner folder} {
     figure line_mean_without_e [pileup::mean $line(spaced)]
     figure line_mean_with_e [pileup::mean $line(train)]
     figure gain_uv_per_e [expr {$gain * 1e6}]
-    figure noise_uv [expr {$target * 1e6}]
+    figure noise_uv [dict get $noise noise_uv]
     figure noise_model_uv [expr {[pileup::value $run(train) noise_v] * 1e6}]
-    figure noise_temp_c $temperature
-    figure noise_correlation_100ns [measure::correlation $frequencies $densities 100e-9]
-    figure noise_model_correlation_100ns [logged $log correlation_short]
-    figure noise_correlation_300ns [measure::correlation $frequencies $densities 300e-9]
-    figure noise_model_correlation_300ns [logged $log correlation_long]
+    figure noise_temp_c [dict get $noise temperature]
+    foreach lag {100 300} {
+        figure noise_correlation_${lag}ns [dict get $noise correlations $lag]
+        figure noise_model_correlation_${lag}ns [dict get $fit statistics correlations $lag]
+    }
+    figure noise_model_series_pct [dict get $fit series_pct]
     figure trim_code [pileup::value $run(train) trim]
     figure step_ns [expr {$step * 1e9}]
     figure step_change_pct $step_change
