@@ -152,6 +152,7 @@ The photon beam must be off from power-up, or from the rise of cal_en, until don
 | `shaper_model` (`shaper.sv`) | one real pole and a complex pair with gain K about vbl: tau dy1/dt = (m - vbl) - y1, y'' + (w0/q) y' + w0^2 y = K w0^2 y1 | K, TAU, W0, Q |
 | `discriminator_model` (`discriminator.sv`) | hit while s + noise lies under the threshold node (vbl while cal is high, else vth) plus the offset and the trim, whose half unit works against the sign while cal is high, after a delay | OFFSET, LSB, HALF, DELAY |
 | `rc_timer_model` (`rc_timer.sv`) | elapsed once timing has been high for RC ln 4 | RC |
+| `noise_model` (`noise.sv`) | noise at s from two white gaussian sources at x through `multiplier_model` and `shaper_model`: a series source, differentiated, and a parallel source, flat | SERIES, PARALLEL, SEED |
 | `channel_model` (`channel.sv`) | the blocks and the calibration logic | all of them |
 
 The bench `model` takes the parameters from the transistors at its corner, with the drawn blocks extracted, through three short decks: the chain with its controls held and a charge of about 9,000 e- (Cf from the step at a; m's decay time from its exponential tail, its step from its area over the decay time, so Cf2 = 8 Q tau_d / area and R2 = tau_d / Cf2, and the lag from the area that the tail misses), the shaper driven at m from 100 Ohm at the baseline with the discriminator as its load (an all-pole fit of its AC response from 10 kHz to 5 MHz, factored into the real pole and the pair), and the discriminator with its trim DAC on ramps of 2 mV/us up and down about vbl at codes 0, +8 and -8 and with cal high (offset, LSB and half unit from the means of the rising and falling flips) and a step to 5 mV under vbl (delay). It writes the parameters into its run folder, runs the model on 18,000 e-, and runs the chain on transistors with the same charge, whose peak the model's must match within 3% (row model_agreement). The model's shaper and the transistor runs hold code 1 of the shaper, as the noise, linearity and tail benches do. IB and SLOPE keep their typical values: the copies cancel the SCFET's discharge, so its slope never reaches s, and IB only moves the baseline by 8 IB R2 K, which the calibration trims. The model's figures are the model's: the Poisson train, the spread of the threshold error with the search noise and the drift per pA of leakage are make targets, recorded under `doc/runs/`.
@@ -182,7 +183,7 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | logic | the calibration logic in Icarus, at tt only, since no corner bears on it, around the discriminator's real-number model (`model/discriminator.sv`) with s at the baseline: power-up with cal_en low and high, a search from a rising cal_en after the offset has moved, a cal_en pulse shorter than the wait that must keep the code, offsets of -15.5 to +15.5 LSB in quarter steps (residual within half an LSB), done at its clock and within 18 us of the release of reset (the 20 us budget less bias_ok's 2 us), and the shaper code at replica counts of 24 to 47 and with no elapsed; then the reset test, which starts every register that Yosys finds in the RTL at 0, at 1 and unknown and counts output bits that are unknown or differ between the three runs | bench_failures, reset_unknowns |
 | flow | the kit's stock OpenROAD flow (`flow/`) on `rtl/calibration.sv`, platform sky130hd, 10 MHz, slow and fast corners with a 5% derate, at tt only since the flow times its own corners | setup_slack_ns, hold_slack_ns (worst of both corners after routing), drc_errors (the detailed router's violations) |
 
-The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners, exponential decay, all-pole fit of a response and its factoring into a real pole and a pair), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes. The logic bench's own Tcl, which reads the figures and finds the registers in Yosys's netlist, is tested by `tests/logic.test` on hand-written cases in the same folder. The model runs' Tcl (`tcl/model/`: sample statistics, the mix of the search noise, the baselines of the tail runs, the records) is tested by `tests/model.test`. The photon train's counting and line width (`tcl/model/pileup.tcl`) and its record are tested by `tests/pileup.test` on hand-written runs in `tests/cases/train/` and on gaussian lines of known width.
+The measurements are the Tcl package `measure` (raw-file reader, edges, peak with parabolic interpolation, peaking time, baseline return, integral, ENC, noise correlation, best-fit nonlinearity, worst of corners, exponential decay, all-pole fit of a response and its factoring into a real pole and a pair), tested by `tests/measure.test` on the cases in `tests/cases/`, which `tests/cases/make_cases.tcl` writes. The logic bench's own Tcl, which reads the figures and finds the registers in Yosys's netlist, is tested by `tests/logic.test` on hand-written cases in the same folder. The model runs' Tcl (`tcl/model/`: sample statistics, the fit of the noise model and the target it takes from .noise, the baselines of the tail runs, the records) is tested by `tests/model.test`. The photon train's counting and line width (`tcl/model/pileup.tcl`) and its record are tested by `tests/pileup.test` on hand-written runs in `tests/cases/train/` and on gaussian lines of known width.
 
 Open items, rows not met yet and parts not built yet, are listed in `signoff/pending`. The review of the plan and the cases it raised are in `doc/design_review.rst`, and the failures met while designing in `doc/design_notes.rst`.
 
