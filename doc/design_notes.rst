@@ -399,16 +399,16 @@ Real-number model runs
 Threshold error with the search noise
     The calibration bench's transistors are silent in a transient, so its threshold error is
     the trim residual alone. With the noise of s added at the discriminator during the
-    search, the model's error after calibration was 87.1, 87.9 and 93.9 e- rms at tt,
-    ss_cold and ff_hot over 1,000 samples a corner, the worst sample -298, -355 and -341 e-,
-    and 9.1, 7.7 and 11.8% of the samples were over the 150 e- limit (``make
-    model-threshold`` of 2026-12-21 on commit c46f2d0). With both noise sources at zero the
+    search, the model's error after calibration was 90.1, 92.0 and 94.8 e- rms at tt,
+    ss_cold and ff_hot over 1,000 samples a corner, the worst sample -304, +407 and -296 e-,
+    and 10.5, 9.9 and 11.8% of the samples were over the 150 e- limit (``make
+    model-threshold`` of 2026-12-21 on commit 83abeff). With both noise sources at zero the
     same 1,000 offsets at tt stayed within half an LSB, 63.3 e- at worst and 36.8 e- rms
     (the same bench run by hand, 2026-12-21). Each vote sees the whole noise at s,
     153 e- rms at tt, and three votes 300 ns apart bring it down only to about 74 e- rms
     (the calibration bench's search spread). The search decides each bit once, so a
     wrong vote on the sign or a high bit leaves an error that no later bit can take back,
-    and the worst samples lay 2.3 to 2.7 LSB from the baseline. No change has been made
+    and the worst samples lay 2.4 to 3.0 LSB from the baseline. No change has been made
     yet. The row threshold_error is judged on the noiseless calibration bench, which meets
     it.
 
@@ -419,15 +419,47 @@ Search noise from a low-pass alone
     Cf as a derivative. The search noise is now two white sources at x, one differentiated
     and one flat, through the multiplier's and the shaper's models, and their mix is set
     from noise-only runs to the rms and the 300 ns correlation of the noise bench at each
-    corner. The differentiated source then carries 74 to 80% of the power, and the
-    correlation at 600 ns lay within 0.02 of the .noise figure at every corner.
+    corner. The differentiated source then carries 75 to 81% of the power, and the
+    correlation at 600 ns lay within 0.012 of the .noise figure at every corner (``make
+    model-threshold`` of 2026-12-21 on commit 83abeff).
 
 Random draws in Icarus
     $dist_normal is a system function call in Icarus and costs about 3 us of CPU, and each
     statement of real arithmetic 0.2 to 0.5 us, so a 4 ms noise-only run at 1 ns steps took
     87 s. The model runs of the threshold error take 5 ns steps, where the 18,000 e- peak at
     tt comes 0.26% under the 0.5 ns steps of the model bench, and a corner's 1,000 samples
-    take 70 to 100 s.
+    take 70 to 100 s. The noise model now draws from Park and Miller's generator, written out
+    in place: two gaussian samples a step took about 4 us against 8 us from $dist_normal,
+    and the whole noise model 10 to 13 us a step against 15 us (400,000 steps of each alone,
+    timed by hand on 2026-12-21). The multiplier, the shaper and the noise-only bench's own
+    sums now cost more than the draws.
+
+One noise model for the threshold and the train
+    The threshold runs and the photon train each had their own noise at s. The train's was
+    one white source through a high-pass at the multiplier's decay and a copy of the shaper,
+    scaled to the rms alone, and its correlation at 300 ns came out -0.38, -0.31 and -0.32
+    at tt, ss_cold and ff_hot where .noise gives -0.22, -0.13 and -0.20 (``make model-train``
+    of 2026-12-21 on commit a4bdfe8). The two records therefore rested on different noise
+    for the same chain. Both now use ``noise_model``, the two sources at x of the threshold
+    runs drawn by the train's fast generator, and one fit in Tcl, each at its own step and
+    over its own length with its own seed. The threshold error moved from 87.1, 87.9 and
+    93.9 to 90.1, 92.0 and 94.8 e- rms, where only the random numbers of the noise changed
+    and the standard error of an rms over 1,000 samples is about 2 e-. In the train the
+    correlation at 300 ns now lies within 0.003 of .noise, the pile-up loss stayed within
+    0.3 points (46.0, 52.7 and 38.5%), and the broadening went from 36.4, 33.1 and 16.4% to
+    4.4, 3.7 and 22.8%, within 1.4 times the combined spread of the two runs over resamples
+    (13 to 20 points each). The line's width without pile-up fell from 373 and 416 e- to 311
+    and 363 e- at tt and ff_hot and went from 345 to 348 e- at ss_cold (``make model-train``
+    of 2026-12-21 on commit 2b83edd).
+
+Noise model too smooth at 100 ns
+    Fitted at 300 ns, the noise model has a correlation at 100 ns of 0.63, 0.74 and 0.49 at
+    tt, ss_cold and ff_hot, where .noise gives 0.44, 0.56 and 0.27 (``make model-train`` of
+    2026-12-21 on commit 2b83edd). The .noise of s keeps 11.0, 9.3 and 13.5% of its power
+    above 5 MHz (integrated from noise.raw of the same runs), the top of the band in which the
+    shaper's model is fitted, and both sources reach s through that model, which passes
+    almost nothing there, so the model lacks the part of the noise that changes within
+    100 ns. No change has been made yet.
 
 Model photon train
 ------------------
@@ -442,7 +474,8 @@ Random numbers slower than the model
     In Icarus one ``$random`` call took about 4 us, and a 64-bit xorshift about 10 us, against
     about 20 us for a whole step of the channel model. The noise and the photons now come from
     Park and Miller's minimal standard generator in real arithmetic, the noise model draws one
-    gaussian sample every 4 ns, and its shaper copy steps at 4 ns.
+    gaussian pair every 4 ns, and its multiplier and shaper step at 4 ns beside the
+    channel's 2 ns.
 
 Charge of a 5 ns pulse at a 2 ns step
     The 18,000 e- bench (``model/pulse_tb.sv``) switches its current for 5 ns by a delay, and
@@ -452,7 +485,8 @@ Charge of a 5 ns pulse at a 2 ns step
 
 Noise scaled on a shorter record
     Scaled on 1 ms of the noise model alone, the noise in a 5 ms train came out 1.2% over
-    the noise of .noise. The scaling run now covers the train's length with the same seed.
+    the noise of .noise. The noise-only runs of the fit now cover the train's length with
+    the train's seed.
 
 Line width that followed the bin
     The FWHM of a plain histogram of the 675 line photons counted in the train at tt went

@@ -135,7 +135,7 @@ bias_ok holds the logic in reset, with hold high, until the bias current runs an
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.42, 1.52 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 1 to 51 e- of the baseline once the supply is up (`make slow-ramp` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 79 us after the supply passes 90%. The three runs took about 76 minutes of wall time side by side.
 
-The calibration bench's transistors are silent in a transient, so its threshold error is the trim residual alone. The real-number model runs the same search 1,000 times a corner with the noise of s added at the discriminator (1,486, 1,262 and 1,845 uV rms at tt, ss_cold and ff_hot, from the noise bench at each corner's temperature) and with the untrimmed offset drawn from the calibration bench's sigma. Its error after calibration was 87.1, 87.9 and 93.9 e- rms, the worst sample -298, -355 and -341 e-, and 9.1, 7.7 and 11.8% of the samples lay over the 150 e- limit (`make model-threshold` of 2026-12-21 on commit c46f2d0, recorded in `doc/runs/model_threshold.txt`, in e- over the gain with code 1 held, as in the calibration bench). With the noise at zero the same offsets at tt stay within half an LSB; see Design notes, Threshold error with the search noise.
+The calibration bench's transistors are silent in a transient, so its threshold error is the trim residual alone. The real-number model runs the same search 1,000 times a corner with the noise of s added at the discriminator (1,486, 1,262 and 1,845 uV rms at tt, ss_cold and ff_hot, from the noise bench at each corner's temperature) and with the untrimmed offset drawn from the calibration bench's sigma. Its error after calibration was 90.1, 92.0 and 94.8 e- rms, the worst sample -304, +407 and -296 e-, and 10.5, 9.9 and 11.8% of the samples lay over the 150 e- limit (`make model-threshold` of 2026-12-21 on commit 83abeff, recorded in `doc/runs/model_threshold.txt`, in e- over the gain with code 1 held, as in the calibration bench). With the noise at zero the same offsets at tt stay within half an LSB; see Design notes, Threshold error with the search noise.
 
 Leakage that appears after calibration lowers the threshold, because the chain's DC gain equals its pulse area: by 2.30, 2.82 and 1.83 e- per pA at tt, ss_cold and ff_hot in the model, and by 2.29 e- per pA on the transistors at tt, from the baseline of s in the tail bench's runs at 0 and 50 pA (`make model-drift` of 2026-12-21 on commit f0b1a2b, recorded in `doc/runs/model_drift.txt`). At tt 50 pA moves the threshold by about 115 e-, so cal_en must rise again after the leakage changes.
 
@@ -177,9 +177,9 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
 | model | block decks at the corner for the model's parameters, the model on 18,000 e-, the chain on transistors with the same charge | peak_error_pct, the parameters (cf_ff, cf2_ff, r2_mohm, decay_ns, rise_ns, shaper_gain, shaper_tau_ns, shaper_f0_mhz, shaper_q, offset_mv, lsb_mv, half_lsb, delay_ns) |
-| model-threshold (make target, model figures) | the model bench and the noise bench at the corner's temperature; the channel model with noise fitted to the .noise of s (rms, correlation at 300 ns), 1,000 power-up calibrations with the untrimmed offset drawn from the calibration bench's sigma; recorded in `doc/runs/model_threshold.txt` | error_worst_e, error_sigma_e, error_mean_e, over_150_pct, over_80_pct, one line a sample |
+| model-threshold (make target, model figures) | the model bench and the noise bench at the corner's temperature; the channel model with the noise model fitted to the .noise of s (rms, correlation at 300 ns) at a 5 ns step, 1,000 power-up calibrations with the untrimmed offset drawn from the calibration bench's sigma; recorded in `doc/runs/model_threshold.txt` | error_worst_e, error_sigma_e, error_mean_e, over_150_pct, over_80_pct, one line a sample |
 | model-drift (make target, model figures) | the channel model calibrated at 0 pA and its flip point again at 50 pA, at three corners; the baseline at s at 0 and 50 pA in the tail bench at tt; recorded in `doc/runs/model_drift.txt` | drift_e_per_pa, transistor_drift_e_per_pa_tt, model_minus_transistor_pct_tt |
-| model-train (make target, model figures) | at each corner the model and noise benches on the transistors, then the model in Icarus: calibration at power-up, a 3,000 e- threshold, 5,000 photons at 1 Mcount/s (25% in a 59.3 keV line, the rest from 20 to 160 keV) on 50 pA, with the noise of .noise at s; the line's photons again 2.5 us apart; recorded in `doc/runs/model_train.txt` | pileup_loss_pct, broadening_pct, width_without_e, width_with_e |
+| model-train (make target, model figures) | at each corner the model and noise benches on the transistors, then the model in Icarus: calibration at power-up, a 3,000 e- threshold, 5,000 photons at 1 Mcount/s (25% in a 59.3 keV line, the rest from 20 to 160 keV) on 50 pA, with the noise model fitted as for model-threshold at a 4 ns step over the train's 5 ms; the line's photons again 2.5 us apart; recorded in `doc/runs/model_train.txt` | pileup_loss_pct, broadening_pct, width_without_e, width_with_e |
 | logic | the calibration logic in Icarus, at tt only, since no corner bears on it, around the discriminator's real-number model (`model/discriminator.sv`) with s at the baseline: power-up with cal_en low and high, a search from a rising cal_en after the offset has moved, a cal_en pulse shorter than the wait that must keep the code, offsets of -15.5 to +15.5 LSB in quarter steps (residual within half an LSB), done at its clock and within 18 us of the release of reset (the 20 us budget less bias_ok's 2 us), and the shaper code at replica counts of 24 to 47 and with no elapsed; then the reset test, which starts every register that Yosys finds in the RTL at 0, at 1 and unknown and counts output bits that are unknown or differ between the three runs | bench_failures, reset_unknowns |
 | flow | the kit's stock OpenROAD flow (`flow/`) on `rtl/calibration.sv`, platform sky130hd, 10 MHz, slow and fast corners with a 5% derate, at tt only since the flow times its own corners | setup_slack_ns, hold_slack_ns (worst of both corners after routing), drc_errors (the detailed router's violations) |
 
@@ -215,6 +215,6 @@ CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit 61
 
 The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle costs about 0.2 s, because ngspice lowers trtol to 1 when XSPICE devices are present, and the clock cycles are nearly nine tenths of the time points of a calibration run, so its clock bursts stop a few cycles after done (110 cycles for the power-up and 102 for the search, where 125 and 115 ran before; the nominal run at tt gave the same figures, and its CPU fell from 104 to 79 s, `signoff sim signoff/channel.toml calibration --corner tt --samples 0` with other runs beside it). The pulse bench now runs the logic's start-up with the replica timer before its charge, about four times its former CPU.
 
-`make model-threshold` took 762 s of user CPU and 8.5 minutes of wall time, two corners at a time (247 to 259 s a corner, of which about 55 s is the model bench, 40 s the noise bench, 60 s the three noise-only model runs and 70 to 100 s the 1,000 samples), and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench), both on 2026-12-21.
+`make model-threshold` took 740 s of user CPU and 8.1 minutes of wall time, two corners at a time (230 to 260 s a corner), on commit 83abeff, `make model-train` 901 s and 10.1 minutes (285 to 315 s a corner) on commit 2b83edd, and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench) on commit f0b1a2b, all on 2026-12-21. Timed again alone from the images of those runs at tt, each noise-only run of the noise model took 17 to 18 s at the threshold's 5 ns step over 4 ms and 28 s at the train's 4 ns step over 5 ms, three of them a corner, and the 1,000 samples of the threshold 70 s.
 
 The budgets of CI are met: the whole of CI took 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 69 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
