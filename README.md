@@ -224,4 +224,4 @@ The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle c
 
 `make model-threshold` took 740 s of user CPU and 8.1 minutes of wall time, two corners at a time (230 to 260 s a corner), on commit 83abeff, `make model-train` 901 s and 10.1 minutes (285 to 315 s a corner) on commit 2b83edd, and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench) on commit f0b1a2b, all on 2026-12-21. Timed again alone from the images of those runs at tt, each noise-only run of the noise model took 17 to 18 s at the threshold's 5 ns step over 4 ms and 28 s at the train's 4 ns step over 5 ms, three of them a corner, and the 1,000 samples of the threshold 70 s.
 
-The budgets of CI are met: the whole of CI took 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, and on 2 cores the same CPU would need about 69 minutes of CI's 120. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
+On the AMD machine the CI of commit 6109ced met its budgets: 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, about 69 minutes of CI's 120 on 2 cores. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
