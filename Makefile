@@ -4,7 +4,6 @@ CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all logic layout plots channel test tcltest signoff cases slow-ramp beam-on crossed cpu datasheet figures gnuplot clean
-.PHONY: model-train
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := csa scfet_array multiplier
@@ -64,18 +63,6 @@ slow-ramp: logic | doc/runs
 beam-on: logic | doc/runs
 	@echo "# written by make beam-on on $$(date -u +%F): calibration with 18,000 e- photons at 1 Mcount/s during the search" > doc/runs/beam_on.txt
 	signoff sim --out build/signoff/beam_on $(CONFIG) beam_on --corner tt,ss_cold,ff_hot | tee -a doc/runs/beam_on.txt
-
-# the model's poisson train at three corners, two at a time; each corner runs the model and noise
-# benches on the transistors first. The record holds the model's figures, or why a corner failed
-TRAIN_CORNERS := tt ss_cold ff_hot
-
-model-train: layout | doc/runs
-	@echo "# written by make model-train on $$(date -u +%F) (commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with local changes')): the model's Poisson train at 1 Mcount/s, pile-up loss and line broadening, model figures" > doc/runs/model_train.txt
-	rm -rf build/model_train
-	mkdir -p build/model_train
-	printf '%s\n' $(TRAIN_CORNERS) | xargs -P 2 -I CORNER /usr/bin/time -o build/model_train/CORNER.time -f '%U %S %e' \
-		sh -c 'tclsh tcl/model/train.tcl CORNER build/model_train/CORNER > build/model_train/CORNER.log 2>&1' || true
-	tclsh tcl/model/train.tcl --record build/model_train $(TRAIN_CORNERS) 2>&1 | tee -a doc/runs/model_train.txt
 
 # each block's shortest bench at the crossed corners of signoff/crossed/crossed.toml
 CROSSED := ff_hot_low_supply,ss_hot,ff_high_rc_hot,ff_high_rc_cold,ss_low_rc_cold,ss_low_rc_hot
@@ -151,7 +138,17 @@ figures: logic layout gnuplot | doc/runs
 MODEL_CORNERS := tt ss_cold ff_hot
 RECORD_STAMP = $$(date -u +%F) (commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':(exclude)doc' || echo ' with local changes'))
 
-.PHONY: model-threshold model-drift
+.PHONY: model-threshold model-drift model-train
+
+# the photon train: each corner runs the model and noise benches on the transistors first, and the
+# record holds the model's figures, or why a corner failed
+model-train: layout | doc/runs
+	@echo "# written by make model-train on $(RECORD_STAMP): the model's Poisson train at 1 Mcount/s, pile-up loss and line broadening, model figures" > doc/runs/model_train.txt
+	rm -rf build/model_train
+	mkdir -p build/model_train
+	printf '%s\n' $(MODEL_CORNERS) | xargs -P 2 -I CORNER /usr/bin/time -o build/model_train/CORNER.time -f '%U %S %e' \
+		sh -c 'tclsh tcl/model/train.tcl CORNER build/model_train/CORNER > build/model_train/CORNER.log 2>&1' || true
+	tclsh tcl/model/train.tcl --record build/model_train $(MODEL_CORNERS) 2>&1 | tee -a doc/runs/model_train.txt
 
 model-threshold: layout | doc/runs
 	rm -rf build/model_threshold

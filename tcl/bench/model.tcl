@@ -2,18 +2,11 @@
 # charge, and the chain on transistors runs the same charge for its peak.
 
 source [file join [file dirname [file normalize [info script]]] simulate.tcl]
+source [file join $root tcl model common.tcl]
 
 set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac rc_timer}
 set electron 1.602176634e-19
 set copies 8
-
-# a figure that a deck echoed into its log
-proc logged {log name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]} {
-        error "the log has no number for $name"
-    }
-    return $value
-}
 
 cd $run
 simulate model_front $blocks 1
@@ -103,15 +96,13 @@ close $channel
 
 # the 18,000 e- charge on transistors and in the model
 set pulse [charge_run $large]
-set model_arguments [list -Ppulse_tb.ELECTRONS=[dict get $pulse electrons]]
+set model_parameters [dict create ELECTRONS [dict get $pulse electrons]]
 foreach name {CF CF2 R2 RISE K TAU W0 Q} {
-    lappend model_arguments -Ppulse_tb.$name=[dict get $parameters $name]
+    dict set model_parameters $name [dict get $parameters $name]
 }
-set sources [lmap name {csa multiplier shaper pulse_tb} {file join $root model $name.sv}]
-exec iverilog -g2012 -o pulse.vvp {*}$model_arguments {*}$sources 2>@1
-set model_log [exec vvp -n pulse.vvp]
-set model_amplitude [expr {[logged $model_log amplitude_mv] * 1e-3}]
-set model_peaking [logged $model_log peaking_ns]
+set model_log [model::icarus $run pulse pulse_tb {csa multiplier shaper pulse_tb} $model_parameters]
+set model_amplitude [expr {[model::logged $model_log amplitude_mv] * 1e-3}]
+set model_peaking [model::logged $model_log peaking_ns]
 
 set transistor_amplitude [dict get $pulse amplitude]
 set difference [expr {100.0 * ($model_amplitude - $transistor_amplitude) / $transistor_amplitude}]
