@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIG := signoff/channel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic layout plots channel test tcltest signoff cases slow-ramp beam-on crossed cpu datasheet figures gnuplot clean
+.PHONY: all logic layout plots channel test tcltest signoff cases slow-ramp powerup beam-on crossed cpu datasheet figures gnuplot clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := csa scfet_array multiplier
@@ -60,13 +60,24 @@ slow-ramp: logic | doc/runs
 	@echo "# written by make slow-ramp on $$(date -u +%F): calibration on a 1.6 mV/us supply ramp" > doc/runs/slow_ramp.txt
 	signoff sim --out build/signoff/slow_ramp $(CONFIG) slow_ramp --corner ss_cold,tt,ff_hot | tee -a doc/runs/slow_ramp.txt
 
+# the calibration at power-up on the whole channel over the 20 mismatch samples of each corner, at 50 pA and
+# with no leakage; a run that misses a row exits non-zero, which the record shows, and the next one goes on
+POWERUP_LEAKAGE := startup_50pa startup
+
+powerup: logic layout | doc/runs
+	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD): calibration at power-up, 20 mismatch samples a corner" > doc/runs/powerup.txt
+	for bench in $(POWERUP_LEAKAGE); do \
+		signoff sim --out build/signoff/powerup_$$bench -j $$(nproc) $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 20 \
+			| tee -a doc/runs/powerup.txt || true; \
+	done
+
 beam-on: logic | doc/runs
 	@echo "# written by make beam-on on $$(date -u +%F): calibration with 18,000 e- photons at 1 Mcount/s during the search" > doc/runs/beam_on.txt
 	signoff sim --out build/signoff/beam_on $(CONFIG) beam_on --corner tt,ss_cold,ff_hot | tee -a doc/runs/beam_on.txt
 
 # each block's shortest bench at the crossed corners of signoff/crossed/crossed.toml
 CROSSED := ff_hot_low_supply,ss_hot,ff_high_rc_hot,ff_high_rc_cold,ss_low_rc_cold,ss_low_rc_hot
-CROSSED_BENCHES := csa_loop multiplier_loop shaper_loop bias_start tail pulse noise startup drift
+CROSSED_BENCHES := csa_loop multiplier_loop shaper_loop bias_start tail pulse noise startup startup_50pa
 
 crossed: logic layout | doc/runs
 	@echo "# written by make crossed on $$(date -u +%F): each block's shortest bench at the crossed corners" > doc/runs/crossed.txt
@@ -77,7 +88,7 @@ crossed: logic layout | doc/runs
 
 # CPU of each bench of the sign-off at its corners and samples, one bench at a time; a run that misses
 # a row exits non-zero, which the record shows, and the timing goes on
-CPU_BENCHES := noise pulse linearity tail drift startup channel csa_loop multiplier_loop shaper_loop bias_start calibration
+CPU_BENCHES := noise pulse linearity tail startup startup_50pa channel csa_loop multiplier_loop shaper_loop bias_start calibration
 
 cpu: logic layout | doc/runs
 	@echo "# written by make cpu on $$(date -u +%F) with $$(nproc) cores: bench, user and system CPU in s, wall in s" > doc/runs/cpu.txt
