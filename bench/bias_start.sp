@@ -6,8 +6,8 @@ rfast fast_source vdd_fast 1
 vslow slow_source 0 pwl(0 0 1m {vdd})
 rslow slow_source vdd_slow 1
 
-xfast vref_f vbl_f vbls_f vtop_f vg_f vref_f ib_csa_f ib_mult_f ib_shaper_f ib_disc_f ib_trim_f ib_timer_f ok_f 0 vdd_fast 0 bias
-xslow vref_s vbl_s vbls_s vtop_s vg_s vref_s ib_csa_s ib_mult_s ib_shaper_s ib_disc_s ib_trim_s ib_timer_s ok_s 0 vdd_slow 0 bias
+xfast vref_f vbl_f vbls_f vtop_f vg_f vref_f ib_csa_f ib_mult_f ib_shaper_f ib_disc_f ib_trim_f ib_timer_f ok_f 0 0 vdd_fast 0 bias
+xslow vref_s vbl_s vbls_s vtop_s vg_s vref_s ib_csa_s ib_mult_s ib_shaper_s ib_disc_s ib_trim_s ib_timer_s ok_s 0 0 vdd_slow 0 bias
 
 * block inputs: each block sinks its current in a diode, the replica hangs from vtop
 .subckt block_loads ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer vg vtop vbls vbl vdd vss

@@ -12,7 +12,7 @@
 vsupply vdd 0 {vdd}
 
 * references and block currents from the bias cell
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal hold vdd 0 bias
 
 * pixel and hold released through its driver impedance
 xdetector in 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

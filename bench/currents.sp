@@ -26,7 +26,7 @@ vtrim_supply vdd vdd_trim 0
 vtimer_supply vdd vdd_timer 0
 vlogic_supply vdd vdd_logic 0
 
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd_bias 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal hold vdd_bias 0 bias
 xcsa in vref vtop a hold ib_csa vdd_csa 0 csa
 xarray in a x vg vtop vdd_array 0 scfet_array
 xmultiplier x vbl m m ib_mult vdd_multiplier 0 multiplier

@@ -27,6 +27,7 @@ vcontrol control 0 0
 rtrim2 control trim2 1k
 rtrim1 control trim1 1k
 rtrim0 control trim0 1k
+rhold control hold 1k
 .include held_code.spice
 
 .control

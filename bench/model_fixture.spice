@@ -8,7 +8,7 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal hold vdd 0 bias
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd 0 discriminator
 xtrim trim4 trim3 trim2 trim1 trim0 cal trim_p trim_n ib_trim vdd 0 trim_dac
 

@@ -8,7 +8,7 @@
 .include ../spice/trim_dac.spice
 .include ../spice/channel.spice
 
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd 0 bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal hold vdd 0 bias
 xmultiplier x vbl m m ib_mult vdd 0 multiplier
 xshaper m vbls s s peaking1 peaking0 ib_shaper vdd 0 shaper
 xdiscriminator s vbl vth cal trim_p trim_n hit ib_disc vdd 0 discriminator

@@ -1,6 +1,6 @@
 * bias: beta multiplier, references, replica currents and bias_ok
 
-.subckt bias vref vbl vbls vtop ivg iin ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd vss
+.subckt bias vref vbl vbls vtop ivg iin ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal hold vdd vss
 
 * beta multiplier in weak inversion, 1 uA
 XMN1 nref nref vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; weak inversion at 1 uA so the current follows kT/q over rb
@@ -25,12 +25,14 @@ XMO4 ib_disc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=3
 XMO5 ib_trim pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 uA
 XMO7 ib_timer pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 1 uA
 
-* reference string: a diode for the falling part, resistors for the rising part
-XMO6 vtop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2 uA into the string
-XRS1 vtop vbl_raw vss sky130_fd_pr__res_high_po w=0.35 l=74 ; vtop - vbl, 0.15 V
-XRS2 vbl_raw vref_raw vss sky130_fd_pr__res_high_po w=0.35 l=49 ; vbl - vref, 0.10 V
-XRS3 vref_raw string_foot vss sky130_fd_pr__res_high_po w=0.35 l=44 ; puts vref 0.09 V above the diode
-XMSD string_foot string_foot vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; weak inversion, its falling vgs flattens the string over temperature
+* reference string: a diode for the falling part, resistors for the rising part. 20 uA keeps it stiff
+* against the nanoamperes that the vg replica and the held csa draw from vtop while the SCFET gate
+* settles: at 2 uA those moved vtop, vbl and vref by several mV during the search at ss_cold
+XMO6 vtop pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=10 ; ten 2 uA units into the string
+XRS1 vtop vbl_raw vss sky130_fd_pr__res_high_po w=0.35 l=74 m=10 ; vtop - vbl, 0.15 V
+XRS2 vbl_raw vref_raw vss sky130_fd_pr__res_high_po w=0.35 l=49 m=10 ; vbl - vref, 0.10 V
+XRS3 vref_raw string_foot vss sky130_fd_pr__res_high_po w=0.35 l=44 m=10 ; puts vref 0.09 V above the diode
+XMSD string_foot string_foot vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=10 ; weak inversion, its falling vgs flattens the string over temperature
 XCT vtop vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 ; holds vtop while the hold switch charges node a
 
 * quiet references, filters bypassed until bias_ok and while cal is high: the string still moves for
@@ -76,6 +78,10 @@ XMR4 pico nano vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd
 XMR5 pico pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; short units keep the gate area on pico to a fifth of 0.42/4 units', so 2 nA settles it in a few us
 * nano held low until the supply and current are up, so both mirrors settle from the side where their diodes are fast
 XMRK nano settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; start kick
+* while the csa is held, a second sink on vg pulls the replica loop down from where the supply ramp
+* coupled the gate, so the gate waits under its rest level and rises to it, the fast direction, at release
+XMRB1 ivg nref boost vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; about 4 nA, twice the replica current
+XMRB2 boost hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; on while hold is high
 XMR1 ivg pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; equal to mr5, the vg replica current
 XMR6 iin pico vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one long unit sinks about the replica unit current, so node a rests near vtop; a series chain had inner nodes that took 100 us to settle
 

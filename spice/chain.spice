@@ -2,7 +2,7 @@
 
 .subckt chain in vth vbl hold cal trim4 trim3 trim2 trim1 trim0 peaking1 peaking0 timing elapsed hit bias_ok vdd vss
 
-xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal vdd vss bias
+xbias vref vbl vbls vtop vg in ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer bias_ok cal hold vdd vss bias
 xcsa in vref vtop a hold ib_csa vdd vss csa
 xarray in a x vg vtop vdd vss scfet_array
 xmultiplier x vbl m m ib_mult vdd vss multiplier
