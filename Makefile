@@ -65,7 +65,7 @@ slow-ramp: logic | doc/runs
 POWERUP_LEAKAGE := startup_50pa startup
 
 powerup: logic layout | doc/runs
-	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD): calibration at power-up, 20 mismatch samples a corner" > doc/runs/powerup.txt
+	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD): calibration at power-up, 20 mismatch samples a corner, benches $(POWERUP_LEAKAGE)" > doc/runs/powerup.txt
 	for bench in $(POWERUP_LEAKAGE); do \
 		signoff sim --out build/signoff/powerup_$$bench -j $$(nproc) $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 20 \
 			| tee -a doc/runs/powerup.txt || true; \
