@@ -13,7 +13,7 @@ namespace eval datasheet {
         linearity "extracted front end"
         tail "extracted front end"
         calibration "extracted front end"
-        drift "extracted front end"
+        startup_50pa "extracted front end"
         startup "extracted front end"
         channel "extracted front end"
         csa_loop "extracted front end"

@@ -73,7 +73,7 @@ The calibration logic through the kit's stock OpenROAD flow, from synthesis to a
 
 The datasheet, `doc/datasheet.rst`, is generated from `doc/datasheet.rst.in` by `make datasheet VALUES=build/signoff/channel/spec/values.csv RUN="the .ci/run of DATE on commit X"`, which fills its tables from the values that a sign-off leaves and its other figures from the records under `doc/runs/`, and fails on any that is missing (`DRAFT=1` marks them in the text instead). `make figures` runs the linearity, noise and calibration benches at tt into `build/figures/`, plots them into `doc/plot_*.png` with gnuplot (installed from gnuplot-nox when missing), names each run in `doc/runs/figures.txt`, and plots the histogram of threshold errors from the model's record `doc/runs/model_threshold.txt`.
 
-Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off. `make model-threshold` runs the real-number model's calibration over 1,000 samples of the untrimmed offset a corner with the search noise at the discriminator (`doc/runs/model_threshold.txt`), and `make model-drift` the drift of the threshold per pA of leakage that appears after calibration, in the model at three corners and on the transistors at tt (`doc/runs/model_drift.txt`). `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (`doc/runs/model_train.txt`). All three start with the model bench at each corner, two corners at a time, and their figures are the model's.
+Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make powerup` runs the startup_50pa and startup benches over 20 fixed-seed mismatch samples at each corner (`doc/runs/powerup.txt`; `POWERUP_LEAKAGE=startup_50pa` runs the first alone), `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off. `make model-threshold` runs the real-number model's calibration over 1,000 samples of the untrimmed offset a corner with the search noise at the discriminator (`doc/runs/model_threshold.txt`), and `make model-drift` the drift of the threshold per pA of leakage that appears after calibration, in the model at three corners and on the transistors at tt (`doc/runs/model_drift.txt`). `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (`doc/runs/model_train.txt`). All three start with the model bench at each corner, two corners at a time, and their figures are the model's.
 
 ## Tools
 
@@ -97,15 +97,15 @@ Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make b
 | cell | file | contents | supply current at tt |
 |---|---|---|---|
 | csa | `spice/csa.spice` | PMOS (lvt) input folded cascode, hold switches | 32.8 uA |
-| scfet_array | `spice/scfet_array.spice` | Cf and SCFET of the feedback, eight copies into x, VG replica and follower | 0.45 uA |
+| scfet_array | `spice/scfet_array.spice` | Cf and SCFET of the feedback, eight copies into x, VG replica and follower | 0.47 uA |
 | multiplier | `spice/multiplier.spice` | folded-cascode charge amplifier with a class-A output, Cf2 and R2 | 12.8 uA |
-| shaper | `spice/shaper.spice` | third-order Sallen-Key low-pass around a two-stage Miller amplifier, its four capacitors trimmed by a 2-bit code | 37.5 uA |
-| discriminator | `spice/discriminator.spice` | two continuous-time stages and an inverter, threshold transmission gates | 13.3 uA |
+| shaper | `spice/shaper.spice` | third-order Sallen-Key low-pass around a two-stage Miller amplifier, its four capacitors trimmed by a 2-bit code | 37.4 uA |
+| discriminator | `spice/discriminator.spice` | two continuous-time stages and an inverter, threshold transmission gates | 13.5 uA |
 | trim_dac | `spice/trim_dac.spice` | sign-magnitude current DAC, 1, 2, 4 and 8 units and a half unit | 0.89 uA |
 | rc_timer | `spice/rc_timer.spice` | replica of the shaper's resistor and capacitor, charged from the logic's timing output, with a comparator at 3/4 of the supply | 1.91 uA |
-| bias | `spice/bias.spice` | weak-inversion beta multiplier, reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 24.3 uA |
+| bias | `spice/bias.spice` | weak-inversion beta multiplier, 20 uA reference string, vbls buffer, replica and input currents, supply detector, bias_ok | 41.8 uA |
 
-The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-20, on commit 82dcde9, before the last change of the discriminator's loads); together they are 124.0 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
+The currents are each block's own supply branch at rest with 50 pA of leakage, from the bench `currents` (`signoff sim signoff/channel.toml currents --corner tt`, 2026-12-21, on commit 19de173); together they are 141.6 uA. `spice/chain.spice` connects the analog blocks; `spice/channel.spice` adds the calibration logic, the subcircuit `control`, with sky130_fd_sc_hd__buf_2 cells at every crossing. csa, scfet_array and multiplier are drawn, and every channel bench simulates their extracted netlists (capacitance only); the other blocks carry wire-load estimates, and so do the wires between blocks in `spice/chain.spice`.
 
 ### Pins
 
@@ -135,7 +135,7 @@ The front end is drawn by one Magic script a cell under `layout/`, from the kit'
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, so the SCFET starts at its rest current once its gate has settled. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once. The code is cleared when the search itself starts, after the wait, so a cal_en pulse that has ended by then raises done again with the code of the last search.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, while a second sink on vg in the bias holds the SCFET gate a little under its rest level; after the release the gate rises to rest, the direction in which the replica loop is fast. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl through 200 kOhm onto 2 pF, which keep the discriminator's kicks off vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once. The code is cleared when the search itself starts, after the wait, so a cal_en pulse that has ended by then raises done again with the code of the last search.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.42, 1.52 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 1 to 51 e- of the baseline once the supply is up (`make slow-ramp` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 79 us after the supply passes 90%. The three runs took about 76 minutes of wall time side by side.
 
@@ -172,8 +172,7 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | linearity | eight charges, 4,500 to 36,000 e-, best-fit line | inl_pct |
 | tail | 36,000 e- at 0 and 50 pA | residual_0pa_pct, residual_50pa_pct |
 | calibration | 20 mismatch samples a corner of the blocks that set and judge the threshold (bias, multiplier with the copy capacitors at x, shaper, discriminator, trim DAC, the logic): a power-up with cal_en low and ramps up and down at code 0, a search started by cal_en, ramps at the baseline and with s held 0.3 V low; and the noise deck of the whole chain for the gain and the search spread | error_e, untrimmed_e and its part from each block, trim_code, range_e, search_spread_e |
-| drift | whole channel at each corner: calibration at power-up, the flip point right after done and 0.5 ms later | drift_e |
-| startup | whole channel from a 5 us supply ramp, charges under and over a 3,000 e- threshold | done_us, hit_errors |
+| startup, startup_50pa | whole channel at each corner with no leakage and with 50 pA: calibration from a 5 us supply ramp with cal_en high, ramps of vth through vbl 4 to 17 us after done and 0.5 ms later, charges under and over a 3,000 e- threshold | done_us, trim_code, done_error_e, settled_error_e, drift_e, hit_errors |
 | channel | whole channel at tt, charges from 1,000 to 36,000 e- on 50 pA | hit_errors, supply_mw |
 | csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network | pm_deg |
 | bias_start | 1 us and 1 ms supply ramps | settle_us, ok_vdd |
