@@ -66,6 +66,30 @@ Follower of the SCFET gate too wide
     about 10 us of power-up at tt. hold is now released 48 clocks after reset, not 8, so node a
     is preset while the gate is at rest.
 
+Power-up search on a settling front end
+    With 50 pA of leakage, the search at power-up voted while s was still moving, so its
+    code depended on where s lay at each vote. The startup benches now take the mean of s
+    against its rest over the votes of each decision (row search_settling_50pa). At ss_cold
+    before the change it was 259 e- on the nominal sample and -458 to +279 e- on the first
+    four mismatch samples, whose threshold errors lay from -33 to +71 e- (``signoff sim
+    signoff/channel.toml startup_50pa --corner ss_cold --samples 20`` on the circuit of commit
+    df78d13 with these benches, stopped after five runs; search_settling_e by the post script
+    of commit f28ab29 on those run folders). Runs of the chain with its controls
+    from sources at ss_cold showed two causes. The SCFET gate, lifted by the supply ramp,
+    came down during the hold at the pace of the 2 nA replica sink, undershot to 0.11 V
+    against a rest of 0.21 V and came back over some 4 us, and the replica current it drew
+    from vtop moved the 2 uA string, vtop, vbl and vref, by several mV. And with the VBL
+    filter bypassed while cal is high, the discriminator's 88/2.8 input pair kicked vbl as s
+    moved, while the multiplier returns its reference to m eight times over, so s rang about
+    vbl near 0.8 MHz for some 5 us after hold. Taking the discriminator off vbl in that run
+    stopped the ringing. The string now runs 20 uA, the discriminator reads vbl through
+    200 kOhm onto 2 pF, and a 4 nA sink on vg during the hold keeps the gate under rest, so it
+    rises to rest, the replica loop's fast direction, after release. On the nominal samples
+    search_settling_50pa is 4, 25 and 4 e- at tt, ss_cold and ff_hot (``signoff sim
+    signoff/channel.toml startup_50pa --corner tt,ss_cold,ff_hot`` on commit 0bc20b9's
+    circuit, post script of f28ab29), and in the runs from sources the gate lay within 12 mV
+    of rest at the sign vote at the three corners.
+
 Search against a moving vbl
     When a search started, cal switched the discriminator's threshold node from vth to the
     filtered vbl, and the charge on that node moved vbl by up to 1 mV, which the 2 MOhm and
