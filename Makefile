@@ -61,13 +61,15 @@ slow-ramp: logic | doc/runs
 	signoff sim --out build/signoff/slow_ramp $(CONFIG) slow_ramp --corner ss_cold,tt,ff_hot | tee -a doc/runs/slow_ramp.txt
 
 # the calibration at power-up on the whole channel over the 20 mismatch samples of each corner, at 50 pA and
-# with no leakage; a run that misses a row exits non-zero, which the record shows, and the next one goes on
+# with no leakage; each run adds its own section to the record. A run that misses a row exits non-zero,
+# which the record shows, and the next one goes on
 POWERUP_LEAKAGE := startup_50pa startup
+POWERUP_CORNERS := tt,ss_cold,ff_hot
 
 powerup: logic layout | doc/runs
-	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD): calibration at power-up, 20 mismatch samples a corner, benches $(POWERUP_LEAKAGE)" > doc/runs/powerup.txt
+	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD): calibration at power-up, 20 mismatch samples a corner, benches $(POWERUP_LEAKAGE) at $(POWERUP_CORNERS)" >> doc/runs/powerup.txt
 	for bench in $(POWERUP_LEAKAGE); do \
-		signoff sim --out build/signoff/powerup_$$bench -j $$(nproc) $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 20 \
+		signoff sim --out build/signoff/powerup_$$bench -j $$(nproc) $(CONFIG) $$bench --corner $(POWERUP_CORNERS) --samples 20 \
 			| tee -a doc/runs/powerup.txt || true; \
 	done
 
