@@ -88,7 +88,31 @@ Power-up search on a settling front end
     search_settling_50pa is 4, 25 and 4 e- at tt, ss_cold and ff_hot (``signoff sim
     signoff/channel.toml startup_50pa --corner tt,ss_cold,ff_hot`` on commit 0bc20b9's
     circuit, post script of f28ab29), and in the runs from sources the gate lay within 12 mV
-    of rest at the sign vote at the three corners.
+    of rest at the sign vote at the three corners. Over mismatch at tt and 50 pA (``make
+    powerup POWERUP_LEAKAGE=startup_50pa`` on commit f28ab29, stopped once tt had run; the
+    nominal sample and 19 of the 20 mismatch samples, read from its run folders) the
+    threshold error lay within -93 to +56 e- and search_settling_50pa within 15 e-.
+
+Recalibration by cal_en worse at ss_cold
+    With the discriminator reading vbl through 200 kOhm, the calibration bench's search,
+    started by cal_en at 58 us with vth some 45 mV under vbl, left up to 127 e- at ss_cold
+    over 20 samples, against 87 e- before (``.ci/run`` of commit 53577d9, and of commit
+    c4f486f before). In the worst sample, untrimmed at -125 e-, the sign came out positive
+    and the code stayed 0. When cal rises, the threshold node's
+    1.3 pF of gate charge, at vth, is shared with the 2 pF at vbl and comes back through the
+    200 kOhm with some 0.7 us, more at ss_cold's high resistance and capacitance, so the
+    sign vote 3.6 us later can still see a few tenths of a mV. That is the likely cause; it
+    was not simulated on its own. The search at power-up starts with cal already high and
+    does not see it.
+
+Flip point lower after the test charges in one sample
+    In that run, mismatch sample 12 at tt left its flip point 46 e- lower 0.5 ms after done
+    than right after it, against the drift row's 30 e-; the other samples moved by -20 to
+    +13 e-. s lay 6.0 mV under vbl from done until the charges, came back from the
+    36,000 e- charge over some 150 us, and settled 0.47 mV lower. The bench applies its six
+    charges between the two ramps, so the drift figure holds what the charges leave as well
+    as what the start-up leaves. The cause was not traced, and the drift rows are judged on
+    the nominal sample only.
 
 Search against a moving vbl
     When a search started, cal switched the discriminator's threshold node from vth to the

@@ -14,39 +14,42 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-21 on a clean clone (commit c4f486f, with an empty HOME), where signoff ran every bench at tt (1.8 V, 27 C), ss_cold and ff_hot; the transistor figures are those of the run of 2026-12-20 on commit 6109ced to the last digit, since no circuit changed between them. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from runs of the circuit of commit 53577d9 on 2026-12-21, on a clean clone with an empty HOME, at tt (1.8 V, 27 C), ss_cold and ff_hot: its `.ci/run`, which was stopped before the startup_50pa bench and the front-end configuration, and whose calibration bench at tt lost five samples to the bench's 20-minute time-out while other runs loaded the machine. The calibration figures at tt are from the `.ci/run` of commit 19de173, and the startup_50pa figures from the nominal runs of `make powerup` on commit f28ab29, whose circuit and benches are the same. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
-| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 147.1 and 163.5 e- rms | 147.1 to 167.5 e- rms (ff_hot, 70 C) | noise |
+| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 147.6 and 164.0 e- rms | 147.6 to 167.8 e- rms (ff_hot, 70 C) | noise |
 | shaper code from the replica timer (count of clocks) | | 1 (31) | 2 (34) at ss_cold, 0 (25) at ff_hot | pulse |
-| gain at s, with the code the timer sets | | 9.61 uV/e- | 9.61 to 9.74 uV/e- | pulse |
+| gain at s, with the code the timer sets | | 9.61 uV/e- | 9.61 to 9.75 uV/e- | pulse |
 | gain at s, code 1 held | | 9.7 uV/e- | 8.5 to 11.0 uV/e- | linearity, calibration |
-| peaking time, 18,000 e- | 240 to 400 ns | 321.4 ns | 288.4 to 345.4 ns | pulse |
-| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.070% | 0.031 to 0.252% | linearity |
-| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.005 and 0.004% | up to 0.019% (ss_cold, 50 pA) | tail |
-| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 74.8 e- | 10.9 to 87.0 e-, 1 of 60 samples over 80 e- | calibration |
-| mean trimmed error at the baseline | stretch -30 to 30 e- | +7.8 e- | -9.4 to +7.8 e- | calibration |
-| drift of the flip point from done to 0.5 ms later | -30 to 30 e- | -0.5 e- | -0.9 to -0.3 e- | drift |
-| untrimmed threshold, sigma | at most 480 e- | 376 e- | 326 to 439 e- | calibration |
-| trim range, 15.5 LSB | | 1,881 e- mean | 1,842 to 2,048 e- mean | calibration |
-| trim code | -15 to +15 | -5 to +4 | -5 to +6 | calibration |
-| search spread from the shaper noise | | 74 e- rms | 74 to 83 e- rms | calibration |
-| calibration done after the supply reaches 90% | at most 20 us | 15.9 us | 15.1 to 17.0 us | startup |
-| missed or false hits after start-up, 3,000 e- threshold | 0 | 0 | 0 | startup |
+| peaking time, 18,000 e- | 240 to 400 ns | 321.2 ns | 288.2 to 345.3 ns | pulse |
+| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.071% | 0.032 to 0.253% | linearity |
+| distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.004 and 0.006% | up to 0.023% (ss_cold, 50 pA) | tail |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 77.0 e- | 77.0 to 127.3 e- (ss_cold), 6 of 60 samples over 80 e- | calibration |
+| mean trimmed error at the baseline | stretch -30 to 30 e- | +13.5 e- | +2.6 to +13.5 e- | calibration |
+| threshold error of the search at power-up, 4 to 17 us after done and 0.5 ms later, no leakage | -150 to 150 e- | -22.4 and -23.5 e- | -72.1 to +2.7 e- (ff_hot) | startup |
+| the same with 50 pA | -150 to 150 e- | -9.1 and -11.8 e- | -35.2 to -1.4 e- (ff_hot) | startup_50pa |
+| s against its rest while the power-up search votes, no leakage and 50 pA | -50 to 50 e- | +4.2 and +4.1 e- | +3.8 to +25.4 e- (ss_cold, 50 pA) | startup, startup_50pa |
+| drift of the flip point from right after done to 0.5 ms later, no leakage and 50 pA | -30 to 30 e- | -1.1 and -2.7 e- | -3.0 to +1.4 e- | startup, startup_50pa |
+| untrimmed threshold, sigma | at most 480 e- | 355 e- | 302 to 424 e- | calibration |
+| trim range, 15.5 LSB | | 1,937 e- mean | 1,865 to 2,163 e- mean | calibration |
+| trim code | -15 to +15 | -5 to +6 | -5 to +7 | calibration |
+| search spread from the shaper noise | | 73 to 75 e- rms | 73 to 84 e- rms | calibration |
+| calibration done after the supply reaches 90%, no leakage and 50 pA | at most 20 us | 16.2 and 16.1 us | 15.0 to 17.3 us (ss_cold, no leakage) | startup, startup_50pa |
+| missed or false hits after start-up, 3,000 e- threshold, no leakage and 50 pA | 0 | 0 | 0 | startup, startup_50pa |
 | missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | | channel |
-| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.223 mW | | channel |
-| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.1, 75.3 and 64.4 deg | 107.4 to 110.4, 66.3 to 82.1 and 62.7 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
-| bias current within 5% after the supply reaches 90% | at most 5 us | 0.97 us | up to 1.10 us | bias_start |
-| model's peak against the transistors', 18,000 e- | at most 3% | 0.48% | 0.48 to 1.37% (ff_hot) | model |
+| supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.255 mW | | channel |
+| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.0, 75.2 and 64.4 deg | 107.2 to 110.4, 66.1 to 82.0 and 62.7 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
+| bias current within 5% after the supply reaches 90% | at most 5 us | 1.81 us | up to 2.10 us | bias_start |
+| model's peak against the transistors', 18,000 e- | at most 3% | 0.54% | 0.54 to 1.47% (ff_hot) | model |
 | failed checks of the logic bench, unknown outputs after reset | 0 | 0 and 0 | | logic |
 | setup and hold slack of the routed logic, slow and fast corners with 5% derate | at least 0 ns | 66.8 and 0.12 ns | | flow |
 | routing violations of the logic | 0 | 0 | | flow |
-| supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.36 to 1.56 V | bias_start |
+| supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.37 to 1.56 V | bias_start |
 
-The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.0, 4.7 and 5.7 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 314 e- of it, the shaper 203 e-, the vbls follower 180 e- and the discriminator 118 e-. The stretch threshold error of 80 e- is missed in 1 of 60 samples, at its error with s held 0.3 V low, which lies 20 to 22 e- below the error at the baseline (means over the samples); the residual at the baseline is half an LSB, 62 to 68 e- over the corners, plus the search spread.
+The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 5.1 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 270 e- of it, the shaper 154 e-, the vbls follower 180 e- and the discriminator 160 e-. The calibration bench's search, started by cal_en, left up to 127.3 e- at ss_cold, against 87.0 e- before this change (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 3 samples at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample. Over mismatch it was run at tt with 50 pA only, on the nominal sample and 19 of the 20 samples (`make powerup` on commit f28ab29, stopped once tt had run): its threshold error lay from -93 to +56 e-, s within 15 e- of its rest while the votes were taken, and one sample's flip point moved by -46 e- from right after done to 0.5 ms later, past the drift row's 30 e- (Design notes, Flip point lower after the test charges in one sample).
 
-The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.74 uV/e- at ss_cold and 9.70 uV/e- at ff_hot, against 8.52 and 10.86 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 83 e- and the untrimmed sigma there 364 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
+The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.75 uV/e- at ss_cold and 9.71 uV/e- at ff_hot, against 8.53 and 10.87 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 98 e- and the untrimmed sigma there 338 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
 ## Commands
 
@@ -73,7 +76,7 @@ The calibration logic through the kit's stock OpenROAD flow, from synthesis to a
 
 The datasheet, `doc/datasheet.rst`, is generated from `doc/datasheet.rst.in` by `make datasheet VALUES=build/signoff/channel/spec/values.csv RUN="the .ci/run of DATE on commit X"`, which fills its tables from the values that a sign-off leaves and its other figures from the records under `doc/runs/`, and fails on any that is missing (`DRAFT=1` marks them in the text instead). `make figures` runs the linearity, noise and calibration benches at tt into `build/figures/`, plots them into `doc/plot_*.png` with gnuplot (installed from gnuplot-nox when missing), names each run in `doc/runs/figures.txt`, and plots the histogram of threshold errors from the model's record `doc/runs/model_threshold.txt`.
 
-Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make powerup` runs the startup_50pa and startup benches over 20 fixed-seed mismatch samples at each corner (`doc/runs/powerup.txt`; `POWERUP_LEAKAGE=startup_50pa` runs the first alone), `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off. `make model-threshold` runs the real-number model's calibration over 1,000 samples of the untrimmed offset a corner with the search noise at the discriminator (`doc/runs/model_threshold.txt`), and `make model-drift` the drift of the threshold per pA of leakage that appears after calibration, in the model at three corners and on the transistors at tt (`doc/runs/model_drift.txt`). `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (`doc/runs/model_train.txt`). All three start with the model bench at each corner, two corners at a time, and their figures are the model's.
+Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make powerup` runs the startup_50pa and startup benches over 20 fixed-seed mismatch samples at each corner and adds a section to `doc/runs/powerup.txt` (`POWERUP_LEAKAGE=startup_50pa` runs the first alone, `POWERUP_CORNERS=ss_cold` one corner), `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off. `make model-threshold` runs the real-number model's calibration over 1,000 samples of the untrimmed offset a corner with the search noise at the discriminator (`doc/runs/model_threshold.txt`), and `make model-drift` the drift of the threshold per pA of leakage that appears after calibration, in the model at three corners and on the transistors at tt (`doc/runs/model_drift.txt`). `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (`doc/runs/model_train.txt`). All three start with the model bench at each corner, two corners at a time, and their figures are the model's.
 
 ## Tools
 
