@@ -15,12 +15,12 @@ set done [measure::crossing $times [dict get $wave done] $half 0 25e-6 rising]
 # s against vbl while each of the five decisions votes: its mean over the 0.7 us in which the synchroniser
 # samples hit, 4 to 10 clocks into the decision's 13, less its rest between done and the ramps. The
 # decisions end at done, 13 clocks apart.
-set offset [lmap s [dict get $wave xchannel.xchain.s] vbl [dict get $wave vbl] {expr {$s - $vbl}}]
-set rest [expr {[measure::integral $times $offset [expr {$done + 1e-6}] 25e-6] / (24e-6 - $done)}]
+dict set wave offset [lmap s [dict get $wave xchannel.xchain.s] vbl [dict get $wave vbl] {expr {$s - $vbl}}]
+set rest [average $wave offset [expr {$done + 1e-6}] 25e-6]
 set settling 0
 for {set decision 0} {$decision < 5} {incr decision} {
     set start [expr {$done - 6.5e-6 + 1.3e-6 * $decision}]
-    set mean [expr {[measure::integral $times $offset [expr {$start + 0.35e-6}] [expr {$start + 1.05e-6}]] / 0.7e-6 - $rest}]
+    set mean [expr {[average $wave offset [expr {$start + 0.35e-6}] [expr {$start + 1.05e-6}]] - $rest}]
     if {abs($mean) > abs($settling)} {
         set settling $mean
     }
