@@ -56,7 +56,7 @@ XRFB2 vbl_f1 vbl_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFB3 vbl_f2 vbl_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFB4 vbl_f3 vbl vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XCFB vbl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF
-XSFB vbl_raw filters_hold vbl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bypass for a fast start, small for little charge at its release
+XSFB vbl_raw filters_hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass for a fast start and a stiff vbl while cal is high: 17 kOhm at ss_cold, where 0.42 um gave 118 kOhm
 
 * vbls buffer: two-stage follower, stiff up to a few MHz for the gain network's current
 XMB1 buffer_tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 4 uA tail
