@@ -138,7 +138,7 @@ The front end is drawn by one Magic script a cell under `layout/`, from the kit'
 
 ## Calibration
 
-bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, while a second sink on vg in the bias holds the SCFET gate a little under its rest level; after the release the gate rises to rest, the direction in which the replica loop is fast. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl through 200 kOhm onto 2 pF, which keep the discriminator's kicks off vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once. The code is cleared when the search itself starts, after the wait, so a cal_en pulse that has ended by then raises done again with the code of the last search.
+bias_ok holds the logic in reset, with hold high, until the bias current runs and the supply is above about 1.5 V (1.37 V at ff_hot and 1.56 V at ss_cold, figure ok_vdd of the bias_start bench on the nominal sample; over mismatch at ss_cold the release can lie above 1.6 V, close to the lowest supply), and then for a further 2 us. After reset the logic keeps hold high for 48 clocks, which ties the csa input to vref and its output to vtop, while a second sink on vg in the bias holds the SCFET gate a little under its rest level; after the release the gate rises to rest, the direction in which the replica loop is fast. During the hold it also raises timing, which releases the replica timer's capacitor, counts clocks until the synchronised elapsed rises, and sets the shaper's code from the count: 0 under 28, 1 under 33, 2 under 44 and 3 above (1 if elapsed never rises within the hold). Code 0, every capacitor in, holds from reset, and a higher code only switches capacitors out, which keeps the network's charge and the baseline. The code stays until the next reset; a search does not change it. cal is high from reset until the search ends: it connects the threshold node to vbl through 200 kOhm onto 2 pF, which keep the discriminator's kicks off vbl, turns on the half unit, and keeps the VREF and VBL filters bypassed. After the hold the logic waits 32 clocks. The sign and then the four magnitude bits are decided each after 4 settling clocks by a majority of three synchronised votes 3 clocks apart. The half unit is steered opposite to the sign, so each trial applies its magnitude less one half and the residual lies within half an LSB. The sign is the vote at magnitude zero, and a trial bit stays when its vote equals the sign bit. cal then falls, which releases vth and the half unit, and done rises. With cal_en low the logic raises done after the wait with trim at zero, which is how the untrimmed error is measured. A rising cal_en starts a new search without hold, and done falls at once. The code is cleared when the search itself starts, after the wait, so a cal_en pulse that has ended by then raises done again with the code of the last search.
 
 On a slow supply ramp the search therefore runs below the operating range. At 1.6 mV/us done rises at 1.42, 1.52 and 1.58 V of supply at ff_hot, tt and ss_cold, and the code it leaves puts the threshold within 1 to 51 e- of the baseline once the supply is up (`make slow-ramp` of 2026-12-20 on the circuit of commit f31f381, recorded in `doc/runs/slow_ramp.txt`). At ss_cold this done comes 79 us after the supply passes 90%. The three runs took about 76 minutes of wall time side by side.
 
