@@ -12,7 +12,7 @@ renable enable_source cal_en 10k
 * 10 MHz clock with 1 ns edges through its driver, a counted burst for the start and one for the search;
 * the logic is in reset until bias_ok, so the first burst starts with the supply near its top. Each clock
 * cycle costs more CPU than a microsecond of ramp, so the bursts stop a few cycles after done: the first
-* done came by 14.15 us over the 20 samples at ss_cold, and the second at 67.95 us over 20 samples at each corner
+* done came by 14.15 us (ss_cold) and the second at 67.95 us over the 20 samples at each corner
 vclock_first clock_first 0 pulse(0 {vdd} 2.55u 1n 1n 49n 100n 125)
 vclock_second clock_source clock_first pulse(0 {vdd} 58.05u 1n 1n 49n 100n 102)
 rclock clock_source clk 50

@@ -255,8 +255,8 @@ change it caused, and what still stands open.
        6109ced); `make crossed` of 2026-12-20, recorded in doc/runs/crossed.txt, row
        peaking_crossed of signoff/crossed/crossed.toml
    * - C7
-     - The power-up search at 50 pA voted while s rang about vbl, 2 to 5 mV at ss_cold.
+     - At 50 pA the power-up search voted while s rang about vbl, 2 to 5 mV at ss_cold.
      - serious
-     - 20 uA reference string; the discriminator reads vbl through 200 kOhm; a vg sink during
-       hold.
-     - startup_50pa bench, row search_settling_50pa; `make powerup`
+     - 20 uA string; discriminator reads vbl through 200 kOhm; vg sink during hold; wider VBL
+       bypass.
+     - startup_50pa, row search_settling_50pa; `make powerup`
