@@ -1,4 +1,5 @@
-* shaper_loop: loop gain of the shaper amplifier in its sallen-key network, double injection between shaper.s and shaper.feedback
+* shaper_loop: loop gain of the shaper amplifier in its sallen-key network, double injection between shaper.s and shaper.feedback,
+* with the shaper code that the replica timer sets at the corner
 
 vsupply vdd 0 {vdd}
 
@@ -31,8 +32,12 @@ rtrim3 control trim3 1k
 rtrim2 control trim2 1k
 rtrim1 control trim1 1k
 rtrim0 control trim0 1k
-rpeaking1 control peaking1 1k
-rpeaking0 vdd peaking0 1k
+* the shaper code that the replica timer sets at this corner, read by tcl/bench/shaper_loop.tcl from the
+* pulse bench's start-up and given as the bits peaking1_bit and peaking0_bit
+vpeaking1 peaking1_source 0 {vdd*peaking1_bit}
+vpeaking0 peaking0_source 0 {vdd*peaking0_bit}
+rpeaking1 peaking1_source peaking1 1k
+rpeaking0 peaking0_source peaking0 1k
 bthreshold threshold 0 v=v(vbl)-0.03
 rthreshold threshold vth 10k
 
@@ -60,7 +65,8 @@ let loop_deg = 180*cph(loop)/pi
 meas ac ugf_hz when loop_mag=1 fall=last
 meas ac phase_deg find loop_deg when loop_mag=1 fall=last
 let pm = phase_deg + 180
-echo "pm_deg = $&pm"
+echo "loop_pm_deg = $&pm"
+echo "loop_ugf_hz = $&ugf_hz"
 .endc
 
 .end

@@ -36,8 +36,9 @@ proc deck_text {path blocks {top 1}} {
 }
 
 # one deck of bench/ through the corner's models and the cells. ngspice's log goes out for the errors to be
-# read, or with quiet only when the run fails, so that its measures are not taken for the bench's figures
-proc simulate {name blocks {quiet 0}} {
+# read, or with quiet only when the run fails, so that its measures are not taken for the bench's figures.
+# params, names and values, are written as .param lines before the deck
+proc simulate {name blocks {quiet 0} {params {}}} {
     global root run env
     set text [deck_text [file join $root bench $name.sp] $blocks]
 
@@ -53,6 +54,9 @@ proc simulate {name blocks {quiet 0}} {
     puts $channel "* $name"
     puts $channel ".include \"$env(SIGNOFF_HEADER)\""
     puts $channel ".include \"$env(SIGNOFF_NETLIST)\""
+    foreach {parameter value} $params {
+        puts $channel ".param $parameter=$value"
+    }
     puts -nonewline $channel $text
     puts $channel ".end"
     close $channel
