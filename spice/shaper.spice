@@ -83,7 +83,7 @@ XM5 s stage1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 XM6 s pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 20 uA
 
 * compensation
-XRZ stage1 zero vss sky130_fd_pr__res_high_po w=0.35 l=3 ; 4 kOhm, moves the miller zero into the left half plane
+XRZ stage1 zero vss sky130_fd_pr__res_high_po w=0.35 l=8 ; 10 kOhm, moves the miller zero into the left half plane, low enough to add phase at the crossover: 4.5 kOhm left 59 deg with code 0 at ff_hot
 XCC zero s sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99 ; 400 fF
 XCL s vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 ; 1 pF, limits the bandwidth of the output stage noise
 
