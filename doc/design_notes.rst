@@ -137,6 +137,18 @@ Flip point lower 0.5 ms after done in one sample
     another preset of a, and either moves the front end's noise and pole-zero. The drift
     rows are judged on the nominal sample.
 
+Shaper loop judged at a code the channel does not take
+    The shaper_loop bench tied peaking0 high and peaking1 low, so it measured code 1 at every
+    corner, while the replica timer sets code 2 at ss_cold and code 0 at ff_hot. Code 0
+    switches all four network capacitors in, and with it the loop had 59.2 deg at 7.85 MHz at
+    ff_hot, against 62.7 deg with code 1 (``signoff sim signoff/channel.toml shaper_loop`` on
+    commit 0a812ed). The bench now runs the pulse deck's start-up first and holds the code
+    that the timer set. The nulling resistor in series with the 400 fF Miller capacitor went
+    from 4.5 to 10 kOhm, which adds phase at the crossover without moving it: 68.3, 72.7 and
+    63.0 deg at tt (code 1), ss_cold (code 2) and ff_hot (code 0) on commit 4f68881. In runs
+    of the loop deck alone at ff_hot with code 0, a 460 fF Miller capacitor gave 63.5 deg as
+    well, but lowered the crossover to 7.0 MHz.
+
 Search against a moving vbl
     When a search started, cal switched the discriminator's threshold node from vth to the
     filtered vbl, and the charge on that node moved vbl by up to 1 mV, which the 2 MOhm and

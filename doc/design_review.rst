@@ -260,3 +260,8 @@ change it caused, and what still stands open.
      - 20 uA string; discriminator reads vbl through 200 kOhm; vg sink during hold; wider VBL
        bypass.
      - startup_50pa, row search_settling_50pa; `make powerup`
+   * - C8
+     - The shaper loop bench held code 1; with code 0, which the timer sets at ff_hot, 59 deg.
+     - moderate
+     - The bench takes the timer's code; nulling resistor 4.5 to 10 kOhm.
+     - shaper_loop bench, row shaper_stability

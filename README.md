@@ -14,42 +14,42 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-21 on commit 9b2e938, run in the working checkout on 8 cores of an AMD EPYC with `make powerup` beside it at low priority, at tt (1.8 V, 27 C), ss_cold and ff_hot; the replica timer's counts are from the `.ci/run` of commit 53577d9, whose timer, logic and bias currents are the same. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-21 on commit 4f68881, run in the working checkout on 8 cores of an AMD EPYC with nothing beside it, at tt (1.8 V, 27 C), ss_cold and ff_hot; the replica timer's counts are printed by its pulse deck. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
-| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 147.6 and 164.0 e- rms | 147.6 to 167.8 e- rms (ff_hot, 70 C) | noise |
+| ENC with 150 fF and 50 pA, at 0 and 70 C | at most 300 e- rms (stretch 200) | 146.9 and 163.1 e- rms | 146.9 to 166.9 e- rms (ff_hot, 70 C) | noise |
 | shaper code from the replica timer (count of clocks) | | 1 (31) | 2 (34) at ss_cold, 0 (25) at ff_hot | pulse |
-| gain at s, with the code the timer sets | | 9.61 uV/e- | 9.61 to 9.75 uV/e- | pulse |
-| gain at s, code 1 held | | 9.7 uV/e- | 8.5 to 11.0 uV/e- | linearity, calibration |
-| peaking time, 18,000 e- | 240 to 400 ns | 321.2 ns | 288.2 to 345.3 ns | pulse |
-| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.071% | 0.032 to 0.253% | linearity |
+| gain at s, with the code the timer sets | | 9.59 uV/e- | 9.59 to 9.70 uV/e- | pulse |
+| gain at s, code 1 held | | 9.6 to 9.8 uV/e- | 8.4 to 11.1 uV/e- | linearity, calibration |
+| peaking time, 18,000 e- | 240 to 400 ns | 321.6 ns | 288.5 to 345.8 ns | pulse |
+| peak nonlinearity, 4,500 to 36,000 e- | at most 1% | 0.069% | 0.030 to 0.252% | linearity |
 | distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.004 and 0.006% | up to 0.023% (ss_cold, 50 pA) | tail |
-| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 77.1 e- | 77.1 to 87.5 e- (ff_hot), 4 of 60 samples over 80 e- | calibration |
-| mean trimmed error at the baseline | stretch -30 to 30 e- | +13.7 e- | +2.7 to +19.9 e- (ss_cold) | calibration |
-| threshold error of the search at power-up, 4 to 17 us after done and 0.5 ms later, no leakage | -150 to 150 e- | -21.9 and -23.5 e- | -71.3 to +3.9 e- (ff_hot) | startup |
-| the same with 50 pA | -150 to 150 e- | -8.5 and -11.8 e- | -34.6 to -1.1 e- (ff_hot) | startup_50pa |
-| s against its rest while the power-up search votes, no leakage and 50 pA | -50 to 50 e- | +2.9 and +2.9 e- | +2.5 to +10.5 e- (ss_cold, 50 pA) | startup, startup_50pa |
-| drift of the flip point from right after done to 0.5 ms later, no leakage and 50 pA | -30 to 30 e- | -1.6 and -3.2 e- | -3.5 to +1.5 e- | startup, startup_50pa |
-| untrimmed threshold, sigma | at most 480 e- | 355 e- | 302 to 417 e- | calibration |
-| trim range, 15.5 LSB | | 1,937 e- mean | 1,865 to 2,055 e- mean | calibration |
+| threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 78.0 e- | 78.0 to 87.7 e- (ff_hot), 4 of 60 samples over 80 e- | calibration |
+| mean trimmed error at the baseline | stretch -30 to 30 e- | +13.8 e- | +2.7 to +19.9 e- (ss_cold) | calibration |
+| threshold error of the search at power-up, 4 to 17 us after done and 0.5 ms later, no leakage | -150 to 150 e- | -22.0 and -23.6 e- | -71.5 to +2.5 e- (ff_hot) | startup |
+| the same with 50 pA | -150 to 150 e- | -8.6 and -11.8 e- | -34.6 to -1.1 e- (ff_hot) | startup_50pa |
+| s against its rest while the power-up search votes, no leakage and 50 pA | -50 to 50 e- | +2.9 and +2.9 e- | +2.5 to +10.7 e- (ss_cold, 50 pA) | startup, startup_50pa |
+| drift of the flip point from right after done to 0.5 ms later, no leakage and 50 pA | -30 to 30 e- | -1.6 and -3.2 e- | -3.6 to +0.6 e- | startup, startup_50pa |
+| untrimmed threshold, sigma | at most 480 e- | 356 e- | 303 to 418 e- | calibration |
+| trim range, 15.5 LSB | | 1,942 e- mean | 1,872 to 2,060 e- mean | calibration |
 | trim code | -15 to +15 | -5 to +6 | -5 to +7 | calibration |
-| search spread from the shaper noise | | 73 to 75 e- rms | 73 to 84 e- rms | calibration |
+| search spread from the shaper noise | | 72 to 74 e- rms | 72 to 83 e- rms | calibration |
 | calibration done after the supply reaches 90%, no leakage and 50 pA | at most 20 us | 16.4 and 16.4 us | 15.4 to 17.7 us (ss_cold) | startup, startup_50pa |
 | missed or false hits after start-up, 3,000 e- threshold, no leakage and 50 pA | 0 | 0 | 0 | startup, startup_50pa |
 | missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | | channel |
 | supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.255 mW | | channel |
-| phase margin of the csa, multiplier and shaper loops | at least 60 deg | 110.0, 75.2 and 64.4 deg | 107.2 to 110.4, 66.1 to 82.0 and 62.7 to 64.4 deg | csa_loop, multiplier_loop, shaper_loop |
+| phase margin of the csa, multiplier and shaper loops, the shaper at the timer's code | at least 60 deg | 110.0, 75.2 and 68.3 deg | 107.2 to 110.4, 66.1 to 82.0 and 63.0 (ff_hot, code 0) to 72.7 deg | csa_loop, multiplier_loop, shaper_loop |
 | bias current within 5% after the supply reaches 90% | at most 5 us | 1.82 us | up to 2.11 us | bias_start |
-| model's peak against the transistors', 18,000 e- | at most 3% | 0.54% | 0.54 to 1.47% (ff_hot) | model |
+| model's peak against the transistors', 18,000 e- | at most 3% | 0.74% | 0.22 to 1.57% (ff_hot) | model |
 | failed checks of the logic bench, unknown outputs after reset | 0 | 0 and 0 | | logic |
 | setup and hold slack of the routed logic, slow and fast corners with 5% derate | at least 0 ns | 66.8 and 0.12 ns | | flow |
 | routing violations of the logic | 0 | 0 | | flow |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.37 to 1.56 V | bias_start |
 
-The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 4.9 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 261 e- of it, the shaper 153 e-, the vbls follower 180 e- and the discriminator 161 e-. The calibration bench's search, started by cal_en with vth 45 mV under vbl, left up to 80.4 e- at ss_cold and 87.5 e- at ff_hot (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 1 sample at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample. Over the 20 mismatch samples at each corner (`make powerup` on commit 9b2e938, recorded in `doc/runs/powerup.txt`) its threshold error lay from -96 to +51 e- right after done and from -98 to +50 e- 0.5 ms later with no leakage, and from -87 to +50 and -95 to +55 e- with 50 pA; s lay within 21 e- of its rest while the votes were taken, done came within 17.95 us, and no hit was missed or false. The flip point moved by -18 to +6 e- from right after done to 0.5 ms later with no leakage, and by -51 to +16 e- with 50 pA, where sample 12 passed the drift row's 30 e- at each corner (-46, -51 and -38 e- at tt, ss_cold and ff_hot): at 50 pA node a still approaches its rest for about 100 us after done, and the copies' mismatch carries that to s (Design notes, Flip point lower 0.5 ms after done in one sample).
+The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 4.9 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 262 e- of it, the shaper 154 e-, the vbls follower 181 e- and the discriminator 161 e-. The calibration bench's search, started by cal_en with vth 45 mV under vbl, left up to 81.2 e- at ss_cold and 87.7 e- at ff_hot (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 1 sample at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample. Over the 20 mismatch samples at each corner (`make powerup` on commit 9b2e938, before the shaper's nulling resistor changed, recorded in `doc/runs/powerup.txt`; not run again) its threshold error lay from -96 to +51 e- right after done and from -98 to +50 e- 0.5 ms later with no leakage, and from -87 to +50 and -95 to +55 e- with 50 pA; s lay within 21 e- of its rest while the votes were taken, done came within 17.95 us, and no hit was missed or false. The flip point moved by -18 to +6 e- from right after done to 0.5 ms later with no leakage, and by -51 to +16 e- with 50 pA, where sample 12 passed the drift row's 30 e- at each corner (-46, -51 and -38 e- at tt, ss_cold and ff_hot): at 50 pA node a still approaches its rest for about 100 us after done, and the copies' mismatch carries that to s (Design notes, Flip point lower 0.5 ms after done in one sample).
 
-The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.75 uV/e- at ss_cold and 9.70 uV/e- at ff_hot, against 8.53 and 10.87 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 98 e- and the untrimmed sigma there 338 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
+The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.70 uV/e- at ss_cold and 9.69 uV/e- at ff_hot, against 8.51 and 10.84 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 98 e- and the untrimmed sigma there 339 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
 ## Commands
 
@@ -177,7 +177,7 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | calibration | 20 mismatch samples a corner of the blocks that set and judge the threshold (bias, multiplier with the copy capacitors at x, shaper, discriminator, trim DAC, the logic): a power-up with cal_en low and ramps up and down at code 0, a search started by cal_en, ramps at the baseline and with s held 0.3 V low; and the noise deck of the whole chain for the gain and the search spread | error_e, untrimmed_e and its part from each block, trim_code, range_e, search_spread_e |
 | startup, startup_50pa | whole channel at each corner with no leakage and with 50 pA: calibration from a 5 us supply ramp with cal_en high, ramps of vth through vbl 4 to 17 us after done and 0.5 ms later, charges under and over a 3,000 e- threshold | done_us, trim_code, done_error_e, settled_error_e, drift_e, hit_errors |
 | channel | whole channel at tt, charges from 1,000 to 36,000 e- on 50 pA | hit_errors, supply_mw |
-| csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network | pm_deg |
+| csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network; shaper_loop first runs the pulse deck's start-up and holds the shaper code that the replica timer sets there | pm_deg, and shaper_code and ugf_mhz of shaper_loop |
 | bias_start | 1 us and 1 ms supply ramps | settle_us, ok_vdd |
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
@@ -195,10 +195,12 @@ Open items, rows not met yet and parts not built yet, are listed in `signoff/pen
 
 ## Run times
 
-Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine, and machines differ: the runs of 2026-12-20 and the sign-off of commit 9b2e938 were made on 8 cores of an AMD EPYC, the `.ci/run`s of 2026-12-21 on 8 cores of an Intel Xeon at 2.0 GHz, where the tail bench at its three corners, three runs at a time, took 306.6 s of user CPU against the 106.4 s of the record below (`signoff sim -j 3 signoff/channel.toml tail --corner tt,ss_cold,ff_hot`, 2026-12-21), about 2.9 times as much.
+Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine, and machines differ: the runs of 2026-12-20 and those of commits 9b2e938 to 4f68881 on 2026-12-21 were made on 8 cores of an AMD EPYC, the `.ci/run`s of commits c4f486f and c942405 on 8 cores of an Intel Xeon at 2.0 GHz, where the tail bench at its three corners, three runs at a time, took 306.6 s of user CPU against the 106.4 s of the record below (`signoff sim -j 3 signoff/channel.toml tail --corner tt,ss_cold,ff_hot`, 2026-12-21), about 2.9 times as much.
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, commit f26bdc2, 2026-12-21, 8 cores of the AMD EPYC | 122.2 min user and 1.7 min system | 19.1 min | none |
+| `signoff run signoff/channel.toml` in the working checkout, commit 4f68881, 2026-12-21, 8 cores of the AMD EPYC | 117.3 min user and 1.6 min system | 17.6 min | none |
 | `signoff run signoff/channel.toml` in the working checkout, commit 9b2e938, 2026-12-21, 8 cores of the AMD EPYC | 128.5 min user and 2.0 min system | 19.3 min | `make powerup` at nice 19 |
 | `.ci/run` on a clean clone with an empty HOME, commit c942405, 2026-12-21, 8 cores of the Intel Xeon | 410.4 min user and 3.1 min system | 62.3 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit c4f486f, 2026-12-21, 8 cores of the Intel Xeon | 407.9 min user and 3.5 min system | 60.3 min | none |
@@ -228,4 +230,4 @@ The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle c
 
 `make model-threshold` took 740 s of user CPU and 8.1 minutes of wall time, two corners at a time (230 to 260 s a corner), on commit 83abeff, `make model-train` 901 s and 10.1 minutes (285 to 315 s a corner) on commit 2b83edd, and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench) on commit f0b1a2b, all on 2026-12-21. Timed again alone from the images of those runs at tt, each noise-only run of the noise model took 17 to 18 s at the threshold's 5 ns step over 4 ms and 28 s at the train's 4 ns step over 5 ms, three of them a corner, and the 1,000 samples of the threshold 70 s.
 
-On the AMD machine the CI of commit 6109ced met its budgets: 19.7 minutes on 8 cores and 136.9 CPU-minutes, against 30 minutes and 150, about 69 minutes of CI's 120 on 2 cores. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
+On the AMD machine the CI of commit f26bdc2 met its budgets: 19.1 minutes on 8 cores and 122.2 CPU-minutes, against 30 minutes and 150, about 62 minutes of CI's 120 on 2 cores (that of commit 6109ced took 19.7 minutes and 136.9 CPU-minutes). It is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
