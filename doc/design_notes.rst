@@ -98,44 +98,46 @@ Recalibration by cal_en worse at ss_cold
     started by cal_en at 58 us with vth some 45 mV under vbl, left up to 127 e- at ss_cold
     over 20 samples, against 87 e- before (``.ci/run`` of commit 53577d9, and of commit
     c4f486f before). In the worst sample, 6, the search ended at code 0 with -103 e- at the
-    baseline. A rerun of that sample with the inner nodes saved
-    showed the cause. When cal rose, the threshold node took its charge from the 2 pF, which
-    fell by 4 mV and drew about 9 fC from vbl through the 200 kOhm. vbl was held to the
-    string only by the filter's bypass, a 0.42/0.15 nfet at about 0.7 V, which measured
-    118 kOhm at ss_cold against 7.5 kOhm at tt (DC runs of the one device, nominal), so vbl fell by 1 mV and took some 1.5 us to
-    come back. The multiplier lags its reference, so s moved by about 2.2 times what vbl
-    had left, and at the sign vote, 3.8 us after cal rose, s lay 0.2 to 0.3 mV from its
-    rest. The bypass is now 1/0.15, 17 kOhm at ss_cold; sample 6 then ends at code -1 and
-    28.7 e-, and the worst of the 20 samples is 80.4 e- (``signoff sim signoff/channel.toml
-    calibration --corner ss_cold --samples 20`` on commit 9b2e938). A low-vt bypass of
-    0.42 um held vbl as well, but the lvt model draws other mismatch parameters, which
-    redraws every sample; on that draw the untrimmed sigma at ss_cold was 539 e-, over the
-    480 e- of the row trim_range (the same command on that circuit, which was not kept). With vbl on the string while the supply rises, the supply
-    detector compares against the real vbl, and on the bias_start bench's 1 us ramp bias_ok
-    came 3.26, 5.22 and 1.91 us after the start at tt, ss_cold and ff_hot (``signoff run
-    signoff/channel.toml`` of 2026-12-21 on commit 9b2e938), against 2.40, 4.66 and 1.91 us
-    (``signoff sim signoff/channel.toml bias_start`` on commit 3f0c033); on the startup
-    benches' 5 us ramp done came up to 0.8 us later, 17.65 us after the supply reached 90%
-    at ss_cold (the same sign-off, against the ``.ci/run`` of commit c942405).
+    baseline. A rerun of that sample with the inner nodes saved showed the cause. When cal
+    rose, the threshold node took its charge from the 2 pF, which fell by 4 mV and drew about
+    9 fC from vbl through the 200 kOhm. vbl was held to the string only by the filter's
+    bypass, a 0.42/0.15 nfet at about 0.7 V, which measured 118 kOhm at ss_cold against 7.5
+    kOhm at tt (DC runs of the one device, nominal), so vbl fell by 1 mV and took some 1.5 us
+    to come back. The multiplier lags its reference, so s moved by about 2.2 times what vbl
+    had left, and at the sign vote, 3.8 us after cal rose, s lay 0.2 to 0.3 mV from its rest.
+    The bypass is now 1/0.15, 17 kOhm at ss_cold; sample 6 then ends at code -1 and 28.7 e-,
+    and the worst of the 20 samples is 80.4 e- (``signoff sim signoff/channel.toml calibration
+    --corner ss_cold --samples 20`` on commit 9b2e938). A low-vt bypass of 0.42 um held vbl as
+    well, but the lvt model draws other mismatch parameters, which redraws every sample; on
+    that draw the untrimmed sigma at ss_cold was 539 e-, over the 480 e- of the row trim_range
+    (the same command on that circuit, which was not kept). With vbl on the string while the
+    supply rises, the supply detector compares against the real vbl, and on the bias_start
+    bench's 1 us ramp bias_ok came 3.26, 5.22 and 1.91 us after the start at tt, ss_cold and
+    ff_hot (``signoff run signoff/channel.toml`` of 2026-12-21 on commit 9b2e938), against
+    2.40, 4.66 and 1.91 us (``signoff sim signoff/channel.toml bias_start`` on commit
+    3f0c033); on the startup benches' 5 us ramp done came up to 0.8 us later, 17.65 us after
+    the supply reached 90% at ss_cold (the same sign-off, against the ``.ci/run`` of commit
+    c942405).
 
 Flip point lower 0.5 ms after done in one sample
-    Over the mismatch samples with 50 pA, sample 12 left its flip point 46, 51 and 38 e-
-    lower 0.5 ms after done than right after it at tt, ss_cold and ff_hot, against the drift
-    row's 30 e-; no other sample passed 30 e- (``make powerup`` on commit 9b2e938, recorded
-    in doc/runs/powerup.txt). Reruns of that sample and of the nominal sample at tt with the
-    front end's nodes saved showed the cause. hold presets node a to vtop, but at 50 pA the
-    SCFET carries its current only with a some 40 mV above vtop on the nominal sample and
-    57 mV in sample 12. After the release the leakage charges Cf at 0.4 to 0.6 mV/us, so at
-    the votes a lay 41 to 72 mV under its rest in the two runs, and it was still rising when the test charges
-    come, which only bring it to rest sooner. The copies pass a's ramp to x as the current
-    that the SCFET carries at rest, so s stays put while a ramps: s - vbl held within 0.03 mV
-    from 4 us after done to the first charge at 40 us in both runs. Once a is at rest, the copies' SCFETs carry that current
-    instead, and their mismatch against the input's left s 0.45 mV lower in sample 12 and
-    0.03 mV lower on the nominal sample. The search thus trims s as it stands while a ramps,
-    and the flip point moves when a arrives, by the copies' mismatch times a's distance from
-    rest. No change was made: a faster approach needs more current in the SCFET at rest or
-    another preset of a, and either moves the front end's noise and pole-zero. The drift
-    rows are judged on the nominal sample.
+    Over the mismatch samples with 50 pA, sample 12 left its flip point 46, 51 and 38 e- lower
+    0.5 ms after done than right after it at tt, ss_cold and ff_hot, against the drift row's
+    30 e-; no other sample passed 30 e- (``make powerup`` on commits 9b2e938 and 44be74c,
+    recorded in doc/runs/powerup.txt). Reruns of that sample and of the nominal sample at tt
+    with the front end's nodes saved, on commit 9b2e938, showed the cause. hold presets node a
+    to vtop, but at 50 pA the SCFET carries its current only with a some 40 mV above vtop on
+    the nominal sample and 57 mV in sample 12. After the release the leakage charges Cf at 0.4
+    to 0.6 mV/us, so at the votes a lay 41 to 72 mV under its rest in the two runs, and it was
+    still rising when the test charges came, which only brought it to rest sooner. The copies
+    pass a's ramp to x as the current that the SCFET carries at rest, so s stays put while a
+    ramps: s - vbl held within 0.03 mV from 4 us after done to the first charge at 40 us in
+    both runs. Once a is at rest, the copies' SCFETs carry that current instead, and their
+    mismatch against the input's left s 0.45 mV lower in sample 12 and 0.03 mV lower on the
+    nominal sample. The search thus trims s as it stands while a ramps, and the flip point
+    moves when a arrives, by the copies' mismatch times a's distance from rest. No change was
+    made: a faster approach needs more current in the SCFET at rest or another preset of a,
+    and either moves the front end's noise and pole-zero. The drift rows are judged on the
+    nominal sample.
 
 Shaper loop judged at a code the channel does not take
     The shaper_loop bench tied peaking0 high and peaking1 low, so it measured code 1 at every

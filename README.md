@@ -47,7 +47,7 @@ Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-21 o
 | routing violations of the logic | 0 | 0 | | flow |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.37 to 1.56 V | bias_start |
 
-The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 4.9 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 262 e- of it, the shaper 154 e-, the vbls follower 181 e- and the discriminator 161 e-. The calibration bench's search, started by cal_en with vth 45 mV under vbl, left up to 81.2 e- at ss_cold and 87.7 e- at ff_hot (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 1 sample at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample. Over the 20 mismatch samples at each corner (`make powerup` on commit 9b2e938, before the shaper's nulling resistor changed, recorded in `doc/runs/powerup.txt`; not run again) its threshold error lay from -96 to +51 e- right after done and from -98 to +50 e- 0.5 ms later with no leakage, and from -87 to +50 and -95 to +55 e- with 50 pA; s lay within 21 e- of its rest while the votes were taken, done came within 17.95 us, and no hit was missed or false. The flip point moved by -18 to +6 e- from right after done to 0.5 ms later with no leakage, and by -51 to +16 e- with 50 pA, where sample 12 passed the drift row's 30 e- at each corner (-46, -51 and -38 e- at tt, ss_cold and ff_hot): at 50 pA node a still approaches its rest for about 100 us after done, and the copies' mismatch carries that to s (Design notes, Flip point lower 0.5 ms after done in one sample).
+The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 4.9 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 262 e- of it, the shaper 154 e-, the vbls follower 181 e- and the discriminator 161 e-. The calibration bench's search, started by cal_en with vth 45 mV under vbl, left up to 81.2 e- at ss_cold and 87.7 e- at ff_hot (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 1 sample at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample. Over the 20 mismatch samples at each corner (`make powerup` on commit 44be74c, the last section of `doc/runs/powerup.txt`) its threshold error lay from -97 to +51 e- right after done and from -98 to +50 e- 0.5 ms later with no leakage, and from -88 to +50 and -96 to +56 e- with 50 pA; s lay within 21 e- of its rest while the votes were taken, done came within 17.95 us, and no hit was missed or false. The flip point moved by -19 to +6 e- from right after done to 0.5 ms later with no leakage, and by -51 to +17 e- with 50 pA, where sample 12 passed the drift row's 30 e- at each corner (-46, -51 and -38 e- at tt, ss_cold and ff_hot): at 50 pA node a still approaches its rest for about 100 us after done, and the copies' mismatch carries that to s (Design notes, Flip point lower 0.5 ms after done in one sample).
 
 The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.70 uV/e- at ss_cold and 9.69 uV/e- at ff_hot, against 8.51 and 10.84 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 98 e- and the untrimmed sigma there 339 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
@@ -195,10 +195,11 @@ Open items, rows not met yet and parts not built yet, are listed in `signoff/pen
 
 ## Run times
 
-Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine, and machines differ: the runs of 2026-12-20 and those of commits 9b2e938 to 4f68881 on 2026-12-21 were made on 8 cores of an AMD EPYC, the `.ci/run`s of commits c4f486f and c942405 on 8 cores of an Intel Xeon at 2.0 GHz, where the tail bench at its three corners, three runs at a time, took 306.6 s of user CPU against the 106.4 s of the record below (`signoff sim -j 3 signoff/channel.toml tail --corner tt,ss_cold,ff_hot`, 2026-12-21), about 2.9 times as much.
+Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a command starts, with the Icarus logic inside it. CPU per run grows with the load on the machine, and machines differ: the runs of 2026-12-20 and those of commits 9b2e938 to 44be74c on 2026-12-21 were made on 8 cores of an AMD EPYC, the `.ci/run`s of commits c4f486f and c942405 on 8 cores of an Intel Xeon at 2.0 GHz, where the tail bench at its three corners, three runs at a time, took 306.6 s of user CPU against the 106.4 s of the record below (`signoff sim -j 3 signoff/channel.toml tail --corner tt,ss_cold,ff_hot`, 2026-12-21), about 2.9 times as much.
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, commit 44be74c, 2026-12-21, 8 cores of the AMD EPYC | 113.8 min user and 1.6 min system | 16.9 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit f26bdc2, 2026-12-21, 8 cores of the AMD EPYC | 122.2 min user and 1.7 min system | 19.1 min | none |
 | `signoff run signoff/channel.toml` in the working checkout, commit 4f68881, 2026-12-21, 8 cores of the AMD EPYC | 117.3 min user and 1.6 min system | 17.6 min | none |
 | `signoff run signoff/channel.toml` in the working checkout, commit 9b2e938, 2026-12-21, 8 cores of the AMD EPYC | 128.5 min user and 2.0 min system | 19.3 min | `make powerup` at nice 19 |
@@ -230,4 +231,4 @@ The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle c
 
 `make model-threshold` took 740 s of user CPU and 8.1 minutes of wall time, two corners at a time (230 to 260 s a corner), on commit 83abeff, `make model-train` 901 s and 10.1 minutes (285 to 315 s a corner) on commit 2b83edd, and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench) on commit f0b1a2b, all on 2026-12-21. Timed again alone from the images of those runs at tt, each noise-only run of the noise model took 17 to 18 s at the threshold's 5 ns step over 4 ms and 28 s at the train's 4 ns step over 5 ms, three of them a corner, and the 1,000 samples of the threshold 70 s.
 
-On the AMD machine the CI of commit f26bdc2 met its budgets: 19.1 minutes on 8 cores and 122.2 CPU-minutes, against 30 minutes and 150, about 62 minutes of CI's 120 on 2 cores (that of commit 6109ced took 19.7 minutes and 136.9 CPU-minutes). It is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
+On the AMD machine the CI of commit 44be74c met its budgets: 16.9 minutes on 8 cores and 113.8 CPU-minutes, against 30 minutes and 150, about 57 minutes of CI's 120 on 2 cores (those of commits f26bdc2 and 6109ced took 122.2 and 136.9 CPU-minutes). It is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
