@@ -3,26 +3,18 @@
 # AC deck then drives peaking1 and peaking0 at its bits.
 
 source [file join [file dirname [file normalize [info script]]] simulate.tcl]
+source [file join $root tcl model common.tcl]
 
 set blocks {bias csa scfet_array multiplier shaper discriminator trim_dac rc_timer}
 
 cd $run
-set log [simulate pulse $blocks 1]
-if {![regexp -line {^shaper_code = ([0-9.eE+-]+)$} $log -> code]} {
-    error "pulse.log: no shaper_code line"
-}
-set code [expr {round($code)}]
+set code [expr {round([model::logged [simulate pulse $blocks 1] shaper_code])}]
 if {$code < 0 || $code > 3} {
     error "pulse.log: shaper code $code outside 0 to 3"
 }
 
 set log [simulate shaper_loop $blocks 1 [list peaking1_bit [expr {$code / 2}] peaking0_bit [expr {$code % 2}]]]
-foreach name {loop_pm_deg loop_ugf_hz} {
-    if {![regexp -line "^$name = (\[0-9.eE+-\]+)\$" $log -> value($name)]} {
-        error "shaper_loop.log: no $name line"
-    }
-}
 
 figure shaper_code $code
-figure pm_deg $value(loop_pm_deg)
-figure ugf_mhz [expr {$value(loop_ugf_hz) / 1e6}]
+figure pm_deg [model::logged $log loop_pm_deg]
+figure ugf_mhz [expr {[model::logged $log loop_ugf_hz] / 1e6}]
