@@ -61,16 +61,24 @@ slow-ramp: logic | doc/runs
 	signoff sim --out build/signoff/slow_ramp $(CONFIG) slow_ramp --corner ss_cold,tt,ff_hot | tee -a doc/runs/slow_ramp.txt
 
 # the calibration at power-up on the whole channel over the 20 mismatch samples of each corner, at 50 pA and
-# with no leakage; each run adds its own section to the record. A run that misses a row exits non-zero,
-# which the record shows, and the next one goes on
+# with no leakage, judged by the rows of signoff/powerup/powerup.toml; each run adds its own section to the
+# record. A run that misses a row exits non-zero, which the record shows, and the next one goes on.
+# POWERUP_FAULT names a deliberate test bug of tests/faults, applied to a copy of the project in
+# build/powerup_fault, where the runs then take place
 POWERUP_LEAKAGE := startup_50pa startup
 POWERUP_CORNERS := tt,ss_cold,ff_hot
+POWERUP_CONFIG := signoff/powerup/powerup.toml
+POWERUP_FAULT :=
+POWERUP_ROOT := $(if $(POWERUP_FAULT),build/powerup_fault,.)
 
 powerup: logic layout | doc/runs
-	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD): calibration at power-up, 20 mismatch samples a corner, benches $(POWERUP_LEAKAGE) at $(POWERUP_CORNERS)" >> doc/runs/powerup.txt
+	@echo "# written by make powerup on $$(date -u +%F), commit $$(git rev-parse --short HEAD)$(if $(POWERUP_FAULT), with the deliberate test bug $(POWERUP_FAULT) applied to a copy,): calibration at power-up, 20 mismatch samples a corner, benches $(POWERUP_LEAKAGE) at $(POWERUP_CORNERS)" >> doc/runs/powerup.txt
+	$(if $(POWERUP_FAULT),rm -rf $(POWERUP_ROOT) && mkdir -p $(POWERUP_ROOT)/build \
+		&& cp -r Makefile bench rtl signoff spice tcl $(POWERUP_ROOT)/ && cp -r build/rtl build/layout $(POWERUP_ROOT)/build/ \
+		&& patch -d $(POWERUP_ROOT) -p1 < $(POWERUP_FAULT),true)
 	for bench in $(POWERUP_LEAKAGE); do \
-		signoff sim --out build/signoff/powerup_$$bench -j $$(nproc) $(CONFIG) $$bench --corner $(POWERUP_CORNERS) --samples 20 \
-			| tee -a doc/runs/powerup.txt || true; \
+		(cd $(POWERUP_ROOT) && signoff sim --out build/signoff/powerup_$$bench -j $$(nproc) $(POWERUP_CONFIG) $$bench \
+			--corner $(POWERUP_CORNERS) --samples 20) | tee -a doc/runs/powerup.txt || true; \
 	done
 
 beam-on: logic | doc/runs

@@ -9,17 +9,7 @@ rslow slow_source vdd_slow 1
 xfast vref_f vbl_f vbls_f vtop_f vg_f vref_f ib_csa_f ib_mult_f ib_shaper_f ib_disc_f ib_trim_f ib_timer_f ok_f 0 0 vdd_fast 0 bias
 xslow vref_s vbl_s vbls_s vtop_s vg_s vref_s ib_csa_s ib_mult_s ib_shaper_s ib_disc_s ib_trim_s ib_timer_s ok_s 0 0 vdd_slow 0 bias
 
-* block inputs: each block sinks its current in a diode, the replica hangs from vtop
-.subckt block_loads ib_csa ib_mult ib_shaper ib_disc ib_trim ib_timer vg vtop vbls vbl vdd vss
-xcsa ib_csa ib_csa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmult ib_mult ib_mult vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshaper ib_shaper ib_shaper vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdisc ib_disc ib_disc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim ib_trim ib_trim vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtimer ib_timer ib_timer vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreplica vg vg vtop vtop sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xgain vbls vbl vss sky130_fd_pr__res_high_po w=0.35 l=200
-.ends block_loads
+.include bias_loads.spice
 
 vmeter_f ib_mult_f ib_mult_fm 0
 vmeter_s ib_mult_s ib_mult_sm 0

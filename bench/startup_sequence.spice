@@ -30,7 +30,8 @@ vtest charge_source 0 pwl(0 0
 
 .control
 set num_threads=1
-save v(vdd) v(ninety) v(half) v(done) v(hit) v(vbl) v(vth) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(vdd) v(ninety) v(half) v(done) v(hit) v(vbl) v(xchannel.xchain.xbias.vbl_raw)
++ v(xchannel.xchain.vref) v(xchannel.xchain.xbias.vref_raw) v(vth) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xchannel.xchain.s) v(charge_source) i(vtest)
 tran 1n 544u 0 200n
 
@@ -62,6 +63,7 @@ while window lt 6
 end
 echo "hit_errors = $&errors"
 
-write startup.raw v(vbl) v(vth) v(half) v(hit) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+write startup.raw v(vbl) v(xchannel.xchain.xbias.vbl_raw) v(xchannel.xchain.vref)
++ v(xchannel.xchain.xbias.vref_raw) v(vth) v(half) v(hit) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xchannel.xchain.s) v(charge_source) i(vtest)
 .endc

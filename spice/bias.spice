@@ -56,7 +56,7 @@ XRFB2 vbl_f1 vbl_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFB3 vbl_f2 vbl_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFB4 vbl_f3 vbl vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XCFB vbl vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF
-XSFB vbl_raw filters_hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass for a fast start and a stiff vbl while cal is high: 17 kOhm at ss_cold, where 0.42 um gave 118 kOhm
+XSFB vbl_raw filters_hold vbl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass for a fast start and a settled, stiff vbl while cal is high; near 0.7 V its gate drive is small, and at ss_cold 0.42 um left some mismatch draws nearly off (row filter_bypass)
 
 * vbls buffer: two-stage follower, stiff up to a few MHz for the gain network's current
 XMB1 buffer_tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 4 uA tail

@@ -37,8 +37,9 @@ proc deck_text {path blocks {top 1}} {
 
 # one deck of bench/ through the corner's models and the cells. ngspice's log goes out for the errors to be
 # read, or with quiet only when the run fails, so that its measures are not taken for the bench's figures.
-# params, names and values, are written as .param lines before the deck
-proc simulate {name blocks {quiet 0} {params {}}} {
+# params, names and values, are written as .param lines before the deck, and extra, netlist or control
+# lines, after it
+proc simulate {name blocks {quiet 0} {params {}} {extra {}}} {
     global root run env
     set text [deck_text [file join $root bench $name.sp] $blocks]
 
@@ -58,6 +59,7 @@ proc simulate {name blocks {quiet 0} {params {}}} {
         puts $channel ".param $parameter=$value"
     }
     puts -nonewline $channel $text
+    puts -nonewline $channel $extra
     puts $channel ".end"
     close $channel
 

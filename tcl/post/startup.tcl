@@ -26,12 +26,38 @@ for {set decision 0} {$decision < 5} {incr decision} {
     }
 }
 
+# the filtered references against the string while the decisions vote: the largest distance of vbl from
+# vbl_raw and of vref from vref_raw over the same vote windows, the distance that a bypass left nearly
+# off by mismatch leaves to the filters. The bypass's drop under the discriminator's current is in it.
+proc lag {wave filtered raw from to} {
+    set times [dict get $wave time]
+    set largest 0
+    foreach t $times f [dict get $wave $filtered] r [dict get $wave $raw] {
+        if {$t >= $from && $t <= $to && abs($f - $r) > abs($largest)} {
+            set largest [expr {$f - $r}]
+        }
+    }
+    return $largest
+}
+set lags [dict create vbl 0 vref 0]
+for {set decision 0} {$decision < 5} {incr decision} {
+    set start [expr {$done - 6.5e-6 + 1.3e-6 * $decision}]
+    foreach {name filtered raw} {vbl vbl xchannel.xchain.xbias.vbl_raw vref xchannel.xchain.vref xchannel.xchain.xbias.vref_raw} {
+        set found [lag $wave $filtered $raw [expr {$start + 0.35e-6}] [expr {$start + 1.05e-6}]]
+        if {abs($found) > abs([dict get $lags $name])} {
+            dict set lags $name $found
+        }
+    }
+}
+
 # each flip point is the mean of a rising and a falling ramp, which cancels the comparator's delay
 set early [flip_mean $wave 25e-6 31e-6 37e-6]
 set late [flip_mean $wave 524e-6 530e-6 536e-6]
 
 figure trim_code [trim_code $wave 30e-6]
 figure search_settling_e [expr {$settling / $gain}]
+figure vbl_lag_mv [expr {[dict get $lags vbl] * 1e3}]
+figure vref_lag_mv [expr {[dict get $lags vref] * 1e3}]
 figure gain_uv_per_e [expr {$gain * 1e6}]
 figure done_error_e [expr {$early / $gain}]
 figure settled_error_e [expr {$late / $gain}]
