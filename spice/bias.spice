@@ -50,7 +50,7 @@ XRFR2 vref_f1 vref_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFR3 vref_f2 vref_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFR4 vref_f3 vref vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XCFR vref vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 3 pF, corner near 27 kHz
-XSFR vref_raw filters_hold vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bypass for a fast start, small for little charge at its release
+XSFR vref_raw filters_hold vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bypass for a fast start and a settled vref while cal is high; as xsfb, 0.42 um left some draws nearly off at ss_cold
 XRFB1 vbl_raw vbl_f1 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; one of four 500 kOhm pieces
 XRFB2 vbl_f1 vbl_f2 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
 XRFB3 vbl_f2 vbl_f3 vss sky130_fd_pr__res_high_po w=0.35 l=500 ; filter piece
