@@ -139,6 +139,36 @@ Flip point lower 0.5 ms after done in one sample
     and either moves the front end's noise and pole-zero. The drift rows are judged on the
     nominal sample.
 
+Power-up search with vbl still on its filter
+    Over the 20 mismatch samples at ss_cold, with the VBL filter's bypass at 0.42/0.15 as it was
+    before commit 9b2e938, the search at power-up ended far off in samples 7 and 17: trim codes 0
+    and +4 at 50 pA, where they need about -4 and -1, with threshold errors of -371 and -502 e-
+    right after done and -469 and -658 e- settled, and codes +2 and +8 with no leakage, with -467
+    and -860 e- right after done and -559 and -1,016 e- settled (``make powerup
+    POWERUP_FAULT=tests/faults/vbl_bypass_narrow.patch POWERUP_CORNERS=ss_cold`` on commit dfa9ac1,
+    recorded in doc/runs/powerup.txt). The startup rows judge the nominal sample, and the
+    calibration bench starts its search by cal_en 58 us after power-up, so neither saw it. At the
+    votes vbl lay 18.5 to 27.5 mV under the string's vbl_raw in the two samples, and s, which
+    follows vbl through the multiplier's reference, lay 6 to 7 mV from its rest after done. The
+    bypass sits near 0.71 V with its gate at the supply, so at ss, 1.62 V and 0 C it is barely on,
+    and mismatch leaves some draws nearly off; vbl then follows the string through the filter's 2
+    MOhm alone. The bypass bench measured the 0.42 um switch at 149 to 167 kOhm median and up to
+    8.7 MOhm over its 1,000 draws at ss_cold (``signoff sim signoff/channel.toml bypass --corner
+    ss_cold --samples 2`` on that copy). The VBL bypass has been 1/0.15 since commit 9b2e938
+    (Recalibration by cal_en worse at ss_cold), and the VREF bypass, the same device in the same
+    position at 0.62 V, reached 1,411 kOhm at ss_cold on commit 745132f; it is now 1/0.15 as well,
+    and the two measure at most 60.9 and 14.9 kOhm there (``signoff run signoff/channel.toml`` of
+    2026-12-22 on commit dfa9ac1). Row filter_bypass holds each at 100 kOhm, 0.5 us with the 5 pF
+    on vbl, and the rows of signoff/powerup/powerup.toml judge the search over the mismatch samples
+    of each corner, including vbl and vref within 0.1 mV of the string at the votes. In ``make
+    powerup`` on commit dfa9ac1 every one of those rows was met at the three corners: vbl lay
+    within 0.017 mV and vref within 0.002 mV of the string at the votes, and the threshold error
+    within -99.0 to +59.1 e- (doc/runs/powerup.txt). The wider VREF bypass puts a little more
+    charge on vref when cal falls: on the nominal samples the flip point right after done moved by
+    -1.8 to -3.3 e-, and s against its rest at the votes rose from 2.5 to 10.7 e- to 12.8 to 16.1
+    e-, with the settled flip point unchanged within 0.1 e- (the same sign-off against that of
+    commit 4f68881).
+
 Shaper loop judged at a code the channel does not take
     The shaper_loop bench tied peaking0 high and peaking1 low, so it measured code 1 at every
     corner, while the replica timer sets code 2 at ss_cold and code 0 at ff_hot. Code 0

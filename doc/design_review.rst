@@ -265,3 +265,9 @@ change it caused, and what still stands open.
      - moderate
      - The bench takes the timer's code; nulling resistor 4.5 to 10 kOhm.
      - shaper_loop bench, row shaper_stability
+   * - C9
+     - A filter bypass left nearly off by mismatch at ss_cold: vbl unsettled at the votes, two
+       samples of 20 over 450 e-.
+     - serious
+     - VREF and VBL bypasses 1/0.15.
+     - bypass bench, row filter_bypass; signoff/powerup/powerup.toml

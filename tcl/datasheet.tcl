@@ -20,6 +20,7 @@ namespace eval datasheet {
         multiplier_loop "extracted front end"
         shaper_loop "extracted front end"
         bias_start "schematic"
+        bypass "schematic"
         model "model"
         logic "RTL in Icarus"
         flow "routed netlist"

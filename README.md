@@ -14,7 +14,7 @@ aucuba-charge is a self-calibrating charge-sensitive readout channel in SKY130 f
 
 ## Results
 
-Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-21 on commit 4f68881, run in the working checkout on 8 cores of an AMD EPYC with nothing beside it, at tt (1.8 V, 27 C), ss_cold and ff_hot; the replica timer's counts are printed by its pulse deck. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
+Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-22 on commit dfa9ac1, run in the working checkout on 8 cores of an AMD EPYC with `make powerup` beside it, at tt (1.8 V, 27 C), ss_cold and ff_hot; the replica timer's counts are printed by its pulse deck. The csa, scfet_array and multiplier are simulated as extracted from their layouts (capacitance only), the bias, shaper, discriminator, trim DAC and replica timer as schematics. Calibration figures span the bench's 20 mismatch samples at each corner; the per-block parts of the untrimmed offset are printed by each sample.
 
 | quantity | limit | tt | over tt, ss_cold, ff_hot | bench |
 |---|---|---|---|---|
@@ -27,10 +27,10 @@ Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-21 o
 | distance from baseline 2 us after 36,000 e-, at 0 and 50 pA | at most 1% | 0.004 and 0.006% | up to 0.023% (ss_cold, 50 pA) | tail |
 | threshold error after calibration, worst sample | at most 150 e- (stretch 80) | 78.0 e- | 78.0 to 87.7 e- (ff_hot), 4 of 60 samples over 80 e- | calibration |
 | mean trimmed error at the baseline | stretch -30 to 30 e- | +13.8 e- | +2.7 to +19.9 e- (ss_cold) | calibration |
-| threshold error of the search at power-up, 4 to 17 us after done and 0.5 ms later, no leakage | -150 to 150 e- | -22.0 and -23.6 e- | -71.5 to +2.5 e- (ff_hot) | startup |
-| the same with 50 pA | -150 to 150 e- | -8.6 and -11.8 e- | -34.6 to -1.1 e- (ff_hot) | startup_50pa |
-| s against its rest while the power-up search votes, no leakage and 50 pA | -50 to 50 e- | +2.9 and +2.9 e- | +2.5 to +10.7 e- (ss_cold, 50 pA) | startup, startup_50pa |
-| drift of the flip point from right after done to 0.5 ms later, no leakage and 50 pA | -30 to 30 e- | -1.6 and -3.2 e- | -3.6 to +0.6 e- | startup, startup_50pa |
+| threshold error of the search at power-up, 4 to 17 us after done and 0.5 ms later, no leakage | -150 to 150 e- | -25.0 and -23.6 e- | -73.3 to +2.6 e- (ff_hot) | startup |
+| the same with 50 pA | -150 to 150 e- | -11.7 and -11.8 e- | -34.6 to -3.0 e- (ff_hot) | startup_50pa |
+| s against its rest while the power-up search votes, no leakage and 50 pA | -50 to 50 e- | +13.0 and +12.8 e- | +12.8 to +16.1 e- (ss_cold, 50 pA) | startup, startup_50pa |
+| drift of the flip point from right after done to 0.5 ms later, no leakage and 50 pA | -30 to 30 e- | +1.5 and -0.1 e- | -0.7 to +3.4 e- | startup, startup_50pa |
 | untrimmed threshold, sigma | at most 480 e- | 356 e- | 303 to 418 e- | calibration |
 | trim range, 15.5 LSB | | 1,942 e- mean | 1,872 to 2,060 e- mean | calibration |
 | trim code | -15 to +15 | -5 to +6 | -5 to +7 | calibration |
@@ -40,14 +40,15 @@ Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-21 o
 | missed or false hits, 1,000 to 36,000 e- on 50 pA | 0 | 0 | | channel |
 | supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.255 mW | | channel |
 | phase margin of the csa, multiplier and shaper loops, the shaper at the timer's code | at least 60 deg | 110.0, 75.2 and 68.3 deg | 107.2 to 110.4, 66.1 to 82.0 and 63.0 (ff_hot, code 0) to 72.7 deg | csa_loop, multiplier_loop, shaper_loop |
-| bias current within 5% after the supply reaches 90% | at most 5 us | 1.82 us | up to 2.11 us | bias_start |
+| bias current within 5% after the supply reaches 90% | at most 5 us | 1.80 us | up to 2.12 us | bias_start |
+| largest on-resistance of the VREF and VBL filters' bypass switches, 1,000 mismatch draws of each a corner | at most 100 kOhm | 3.6 kOhm | up to 60.9 kOhm (ss_cold, VBL) | bypass |
 | model's peak against the transistors', 18,000 e- | at most 3% | 0.74% | 0.22 to 1.57% (ff_hot) | model |
 | failed checks of the logic bench, unknown outputs after reset | 0 | 0 and 0 | | logic |
 | setup and hold slack of the routed logic, slow and fast corners with 5% derate | at least 0 ns | 66.8 and 0.12 ns | | flow |
 | routing violations of the logic | 0 | 0 | | flow |
 | supply at which bias_ok releases the logic, 1 ms ramp | 1.30 to 1.60 V | 1.48 V | 1.37 to 1.56 V | bias_start |
 
-The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 4.9 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 262 e- of it, the shaper 154 e-, the vbls follower 181 e- and the discriminator 161 e-. The calibration bench's search, started by cal_en with vth 45 mV under vbl, left up to 81.2 e- at ss_cold and 87.7 e- at ff_hot (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 1 sample at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample. Over the 20 mismatch samples at each corner (`make powerup` on commit 44be74c, the last section of `doc/runs/powerup.txt`) its threshold error lay from -97 to +51 e- right after done and from -98 to +50 e- 0.5 ms later with no leakage, and from -88 to +50 and -96 to +56 e- with 50 pA; s lay within 21 e- of its rest while the votes were taken, done came within 17.95 us, and no hit was missed or false. The flip point moved by -19 to +6 e- from right after done to 0.5 ms later with no leakage, and by -51 to +17 e- with 50 pA, where sample 12 passed the drift row's 30 e- at each corner (-46, -51 and -38 e- at tt, ss_cold and ff_hot): at 50 pA node a still approaches its rest for about 100 us after done, and the copies' mismatch carries that to s (Design notes, Flip point lower 0.5 ms after done in one sample).
+The model's figures are the model's and the logic's the RTL's in Icarus; the flow's are the routed sky130_fd_sc_hd netlist's. The trim range covers 5.5, 4.9 and 6.2 sigma of the untrimmed offset at tt, ss_cold and ff_hot. Over the 20 samples at ss_cold the multiplier gives a sigma of 262 e- of it, the shaper 154 e-, the vbls follower 181 e- and the discriminator 161 e-. The calibration bench's search, started by cal_en with vth 45 mV under vbl, left up to 80.7 e- at ss_cold and 87.7 e- at ff_hot (Design notes, Recalibration by cal_en worse at ss_cold); the stretch threshold error of 80 e- is missed in 1 sample at ss_cold and 3 at ff_hot. The residual at the baseline is half an LSB, 60 to 70 e- over the corners, plus the search spread. The search at power-up on the whole channel is judged on the nominal sample in the sign-off, and over the 20 mismatch samples of each corner by the rows of `signoff/powerup/powerup.toml`, which `make powerup` runs. In that run (commit dfa9ac1, the last section of `doc/runs/powerup.txt`) every row was met: the threshold error lay from -99.0 to +59.1 e- right after done and from -98.2 to +55.3 e- 0.5 ms later with no leakage, and from -90.8 to +47.1 and -95.7 to +55.7 e- with 50 pA; while the search voted, vbl lay within 0.017 mV of the string's vbl_raw and vref within 0.002 mV of vref_raw, and s within 22.3 e- of its rest; done came within 17.95 us, and no hit was missed or false. The filters' bypass switches hold the references there (Design notes, Power-up search with vbl still on its filter): with the VBL bypass at 0.42 um, the same rows missed at ss_cold, two samples by up to -1,016 e- (the section before it, `POWERUP_FAULT=tests/faults/vbl_bypass_narrow.patch`). The flip point moved by -16 to +9 e- from right after done to 0.5 ms later with no leakage, and by -48 to +20 e- with 50 pA, where sample 12 passed the drift row's 30 e- at each corner (-43, -48 and -35 e- at tt, ss_cold and ff_hot): at 50 pA node a still approaches its rest for about 100 us after done, and the copies' mismatch carries that to s (Design notes, Flip point lower 0.5 ms after done in one sample).
 
 The replica timer sets the shaper's code at start-up, and the pulse bench runs it. The benches that hold the chain's controls (noise, linearity, tail, and the noise deck that gives the calibration bench its gain) hold code 1, the code that tt picks, because a .noise analysis cannot run the logic; at ss_cold and ff_hot the timer picks codes 2 and 0, so those benches' figures there are for a code the channel does not take. The gain with the code the timer sets is 9.70 uV/e- at ss_cold and 9.69 uV/e- at ff_hot, against 8.51 and 10.84 uV/e- with code 1 held (linearity bench), so the calibration figures in e- are 14% high at ss_cold and 11% low at ff_hot. Scaled by that ratio, the worst threshold error at ff_hot would be 98 e- and the untrimmed sigma there 339 e-, both within their limits; the benches were not run with the timer's own code at those corners. At the six crossed corners the peaking stays within 240 to 400 ns (`make crossed`, recorded in `doc/runs/crossed.txt`); see Design review, Review of the first circuit.
 
@@ -76,7 +77,7 @@ The calibration logic through the kit's stock OpenROAD flow, from synthesis to a
 
 The datasheet, `doc/datasheet.rst`, is generated from `doc/datasheet.rst.in` by `make datasheet VALUES=build/signoff/channel/spec/values.csv RUN="the .ci/run of DATE on commit X"`, which fills its tables from the values that a sign-off leaves and its other figures from the records under `doc/runs/`, and fails on any that is missing (`DRAFT=1` marks them in the text instead). `make figures` runs the linearity, noise and calibration benches at tt into `build/figures/`, plots them into `doc/plot_*.png` with gnuplot (installed from gnuplot-nox when missing), names each run in `doc/runs/figures.txt`, and plots the histogram of threshold errors from the model's record `doc/runs/model_threshold.txt`.
 
-Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make powerup` runs the startup_50pa and startup benches over 20 fixed-seed mismatch samples at each corner and adds a section to `doc/runs/powerup.txt` (`POWERUP_LEAKAGE=startup_50pa` runs the first alone, `POWERUP_CORNERS=ss_cold` one corner), `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off. `make model-threshold` runs the real-number model's calibration over 1,000 samples of the untrimmed offset a corner with the search noise at the discriminator (`doc/runs/model_threshold.txt`), and `make model-drift` the drift of the threshold per pA of leakage that appears after calibration, in the model at three corners and on the transistors at tt (`doc/runs/model_drift.txt`). `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (`doc/runs/model_train.txt`). All three start with the model bench at each corner, two corners at a time, and their figures are the model's.
+Longer runs record their results under `doc/runs/`: `make slow-ramp` and `make beam-on` run the long calibration cases of the design review at three corners, `make powerup` runs the startup_50pa and startup benches over 20 fixed-seed mismatch samples at each corner, judged by the rows of `signoff/powerup/powerup.toml` (threshold error right after done and 0.5 ms later, vbl and vref within 0.1 mV of the string while the search votes), and adds a section to `doc/runs/powerup.txt` (`POWERUP_LEAKAGE=startup_50pa` runs the first alone, `POWERUP_CORNERS=ss_cold` one corner, and `POWERUP_FAULT=tests/faults/vbl_bypass_narrow.patch` runs a copy of the project with that deliberate test bug applied); its 126 runs took about 3 minutes each, eight at a time on 8 cores (median 182 s on commit dfa9ac1), some 6 CPU-hours in all, past CI's budget of 150 CPU-minutes, so CI does not run it; `make crossed` runs each block's shortest bench at six crossed corners (`signoff/crossed/crossed.toml`), and `make cpu` times every bench of the sign-off. `make model-threshold` runs the real-number model's calibration over 1,000 samples of the untrimmed offset a corner with the search noise at the discriminator (`doc/runs/model_threshold.txt`), and `make model-drift` the drift of the threshold per pA of leakage that appears after calibration, in the model at three corners and on the transistors at tt (`doc/runs/model_drift.txt`). `make model-train` runs the model's Poisson photon train at 1 Mcount/s at three corners (`doc/runs/model_train.txt`). All three start with the model bench at each corner, two corners at a time, and their figures are the model's.
 
 ## Tools
 
@@ -175,10 +176,11 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | linearity | eight charges, 4,500 to 36,000 e-, best-fit line | inl_pct |
 | tail | 36,000 e- at 0 and 50 pA | residual_0pa_pct, residual_50pa_pct |
 | calibration | 20 mismatch samples a corner of the blocks that set and judge the threshold (bias, multiplier with the copy capacitors at x, shaper, discriminator, trim DAC, the logic): a power-up with cal_en low and ramps up and down at code 0, a search started by cal_en, ramps at the baseline and with s held 0.3 V low; and the noise deck of the whole chain for the gain and the search spread | error_e, untrimmed_e and its part from each block, trim_code, range_e, search_spread_e |
-| startup, startup_50pa | whole channel at each corner with no leakage and with 50 pA: calibration from a 5 us supply ramp with cal_en high, ramps of vth through vbl 4 to 17 us after done and 0.5 ms later, charges under and over a 3,000 e- threshold | done_us, trim_code, done_error_e, settled_error_e, drift_e, hit_errors |
+| startup, startup_50pa | whole channel at each corner with no leakage and with 50 pA: calibration from a 5 us supply ramp with cal_en high, ramps of vth through vbl 4 to 17 us after done and 0.5 ms later, charges under and over a 3,000 e- threshold | done_us, trim_code, done_error_e, settled_error_e, drift_e, hit_errors, search_settling_e, vbl_lag_mv and vref_lag_mv (largest distance of vbl from vbl_raw and of vref from vref_raw over the votes) |
 | channel | whole channel at tt, charges from 1,000 to 36,000 e- on 50 pA | hit_errors, supply_mw |
 | csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network; shaper_loop first runs the pulse deck's start-up and holds the shaper code that the replica timer sets there | pm_deg, and shaper_code and ugf_mhz of shaper_loop |
 | bias_start | 1 us and 1 ms supply ramps | settle_us, ok_vdd |
+| bypass | the bias with cal high, and 500 copies of each filter bypass switch as `spice/bias.spice` draws it, each its own mismatch draw, at the levels of vbl and vref with the gate at the supply, at the operating point; two mismatch samples a corner | vbl_bypass_kohm, vref_bypass_kohm (largest), their medians, bypass_kohm, vbl_v, vref_v |
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
@@ -201,6 +203,7 @@ Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a co
 |---|---|---|---|
 | `.ci/run` on a clean clone with an empty HOME, commit 44be74c, 2026-12-21, 8 cores of the AMD EPYC | 113.8 min user and 1.6 min system | 16.9 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit f26bdc2, 2026-12-21, 8 cores of the AMD EPYC | 122.2 min user and 1.7 min system | 19.1 min | none |
+| `signoff run signoff/channel.toml` in the working checkout, commit dfa9ac1, 2026-12-22, 8 cores of the AMD EPYC | 175.8 min user and 2.4 min system | 47.7 min | `make powerup`, eight runs at a time |
 | `signoff run signoff/channel.toml` in the working checkout, commit 4f68881, 2026-12-21, 8 cores of the AMD EPYC | 117.3 min user and 1.6 min system | 17.6 min | none |
 | `signoff run signoff/channel.toml` in the working checkout, commit 9b2e938, 2026-12-21, 8 cores of the AMD EPYC | 128.5 min user and 2.0 min system | 19.3 min | `make powerup` at nice 19 |
 | `.ci/run` on a clean clone with an empty HOME, commit c942405, 2026-12-21, 8 cores of the Intel Xeon | 410.4 min user and 3.1 min system | 62.3 min | none |
@@ -224,6 +227,8 @@ CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit 61
 | csa_loop, multiplier_loop, shaper_loop | 3 each | 19, 20 and 23 s | 7 s |
 | bias_start | 3 | 10 s | 3 s |
 | front_end: csa_loop, tail, multiplier_loop | 3 each | 22, 108 and 21 s | 7, 36 and 7 s |
+
+The bypass bench came later: its six runs, two mismatch samples at each corner, took 39.0 s of user CPU six at a time with nothing beside it (`signoff sim -j 6 signoff/channel.toml bypass --corner tt,ss_cold,ff_hot --samples 2` on commit dfa9ac1, 2026-12-22), and its planted fault runs them again.
 
 CI's budget of 150 CPU-minutes is missed on the Intel machine: the run of commit c4f486f took 407.9 CPU-minutes, and on 2 cores it would need about 205 minutes, past CI's 120. The benches that came with the model, the logic bench and the flow add about 14 CPU-minutes of it, as measured alone on the same machine on 2026-12-21: the model bench 56 to 60 s a corner, the flow 228 to 254 s with one core, the logic bench 4.5 s, and their faults, which run the model bench at three corners again and the logic bench once, about 3 minutes. The rest is the circuit benches of 2026-12-20, whose 135 CPU-minutes there are about 390 here; two thirds of it is the calibration bench, whose CPU must come down before CI can land on a 2-core machine of this kind.
 
