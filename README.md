@@ -41,7 +41,7 @@ Every figure below comes from `signoff run signoff/channel.toml` of 2026-12-22 o
 | supply power, idle after calibration | at most 0.45 mW (design budget 0.30 mW) | 0.255 mW | | channel |
 | phase margin of the csa, multiplier and shaper loops, the shaper at the timer's code | at least 60 deg | 110.0, 75.2 and 68.3 deg | 107.2 to 110.4, 66.1 to 82.0 and 63.0 (ff_hot, code 0) to 72.7 deg | csa_loop, multiplier_loop, shaper_loop |
 | bias current within 5% after the supply reaches 90% | at most 5 us | 1.80 us | up to 2.12 us | bias_start |
-| largest on-resistance of the VREF and VBL filters' bypass switches, 1,000 mismatch draws of each a corner | at most 100 kOhm | 3.6 kOhm | up to 60.9 kOhm (ss_cold, VBL) | bypass |
+| largest on-resistance of the VREF and VBL filters' bypass switches, 1,000 mismatch draws of each, judged at ss_cold | at most 100 kOhm | 3.6 kOhm | 1.6 kOhm at ff_hot, up to 60.9 kOhm at ss_cold (VBL) | bypass |
 | model's peak against the transistors', 18,000 e- | at most 3% | 0.74% | 0.22 to 1.57% (ff_hot) | model |
 | failed checks of the logic bench, unknown outputs after reset | 0 | 0 and 0 | | logic |
 | setup and hold slack of the routed logic, slow and fast corners with 5% derate | at least 0 ns | 66.8 and 0.12 ns | | flow |
@@ -180,7 +180,7 @@ Every row of the specification has its bench under `bench/`, run by `signoff` at
 | channel | whole channel at tt, charges from 1,000 to 36,000 e- on 50 pA | hit_errors, supply_mw |
 | csa_loop, multiplier_loop, shaper_loop | loop gain by double injection in the full network; shaper_loop first runs the pulse deck's start-up and holds the shaper code that the replica timer sets there | pm_deg, and shaper_code and ugf_mhz of shaper_loop |
 | bias_start | 1 us and 1 ms supply ramps | settle_us, ok_vdd |
-| bypass | the bias with cal high, and 500 copies of each filter bypass switch as `spice/bias.spice` draws it, each its own mismatch draw, at the levels of vbl and vref with the gate at the supply, at the operating point; two mismatch samples a corner | vbl_bypass_kohm, vref_bypass_kohm (largest), their medians, bypass_kohm, vbl_v, vref_v |
+| bypass | the bias with cal high, and 500 copies of each filter bypass switch as `spice/bias.spice` draws it, each its own mismatch draw, at the levels of vbl and vref with the gate at the supply, at the operating point; two mismatch samples, at ss_cold in the sign-off, where the gate drive is least | vbl_bypass_kohm, vref_bypass_kohm (largest), their medians, bypass_kohm, vbl_v, vref_v |
 | currents | the chain at rest on 50 pA, one supply branch a block; judged by no row | bias_ua, csa_ua and the rest, supply_ua |
 | noise_breakdown | .noise of the chain, output noise power at s by block; judged by no row | csa_pct and the rest, references_pct |
 | slow_ramp, beam_on | calibration on a 1.6 mV/us supply ramp, and with 18,000 e- photons at 1 Mcount/s during the search; run by make targets, judged by no row | done_us, done_supply_v, trim_code, error_e |
@@ -201,6 +201,7 @@ Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a co
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, commit c878168, 2026-12-22, 8 cores of the AMD EPYC | 151.3 min user and 2.1 min system | 22.5 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit 44be74c, 2026-12-21, 8 cores of the AMD EPYC | 113.8 min user and 1.6 min system | 16.9 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit f26bdc2, 2026-12-21, 8 cores of the AMD EPYC | 122.2 min user and 1.7 min system | 19.1 min | none |
 | `signoff run signoff/channel.toml` in the working checkout, commit dfa9ac1, 2026-12-22, 8 cores of the AMD EPYC | 175.8 min user and 2.4 min system | 47.7 min | `make powerup`, eight runs at a time |
@@ -228,7 +229,7 @@ CPU of each bench as `make cpu` ran it on 2026-12-20 on the circuit of commit 61
 | bias_start | 3 | 10 s | 3 s |
 | front_end: csa_loop, tail, multiplier_loop | 3 each | 22, 108 and 21 s | 7, 36 and 7 s |
 
-The bypass bench came later: its six runs, two mismatch samples at each corner, took 39.0 s of user CPU six at a time with nothing beside it (`signoff sim -j 6 signoff/channel.toml bypass --corner tt,ss_cold,ff_hot --samples 2` on commit dfa9ac1, 2026-12-22), and its planted fault runs them again.
+The bypass bench came later: its six runs, two mismatch samples at each corner, took 39.0 s of user CPU six at a time with nothing beside it (`signoff sim -j 6 signoff/channel.toml bypass --corner tt,ss_cold,ff_hot --samples 2` on commit dfa9ac1, 2026-12-22), and its planted fault runs them again. The sign-off now runs the two samples at ss_cold alone, where the gate drive is least.
 
 CI's budget of 150 CPU-minutes is missed on the Intel machine: the run of commit c4f486f took 407.9 CPU-minutes, and on 2 cores it would need about 205 minutes, past CI's 120. The benches that came with the model, the logic bench and the flow add about 14 CPU-minutes of it, as measured alone on the same machine on 2026-12-21: the model bench 56 to 60 s a corner, the flow 228 to 254 s with one core, the logic bench 4.5 s, and their faults, which run the model bench at three corners again and the logic bench once, about 3 minutes. The rest is the circuit benches of 2026-12-20, whose 135 CPU-minutes there are about 390 here; two thirds of it is the calibration bench, whose CPU must come down before CI can land on a 2-core machine of this kind.
 
@@ -236,4 +237,4 @@ The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle c
 
 `make model-threshold` took 740 s of user CPU and 8.1 minutes of wall time, two corners at a time (230 to 260 s a corner), on commit 83abeff, `make model-train` 901 s and 10.1 minutes (285 to 315 s a corner) on commit 2b83edd, and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench) on commit f0b1a2b, all on 2026-12-21. Timed again alone from the images of those runs at tt, each noise-only run of the noise model took 17 to 18 s at the threshold's 5 ns step over 4 ms and 28 s at the train's 4 ns step over 5 ms, three of them a corner, and the 1,000 samples of the threshold 70 s.
 
-On the AMD machine the CI of commit 44be74c met its budgets: 16.9 minutes on 8 cores and 113.8 CPU-minutes, against 30 minutes and 150, about 57 minutes of CI's 120 on 2 cores (those of commits f26bdc2 and 6109ced took 122.2 and 136.9 CPU-minutes). It is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
+On the AMD machine the CI of commit c878168 took 22.5 minutes on 8 cores and 151.3 CPU-minutes, against 30 minutes and 150: the CPU budget is missed by 1.3 CPU-minutes, about 76 minutes of CI's 120 on 2 cores. The bypass bench and its planted fault, new in that commit, took about 1.3 CPU-minutes of it; the rest of the rise over the 134.1 CPU-minutes of the `.ci/run` of commit 56999e7 (2026-12-22, a clean clone with an empty HOME, 19.9 minutes) was not traced, and runs of one circuit have differed as much before (113.8 and 135.8 CPU-minutes for commits 44be74c and fc29b0a, which differ only in records). After that run the bypass row is judged at ss_cold alone, which leaves 4 of its 12 runs. The CI of commit 44be74c met both budgets, 16.9 minutes and 113.8 CPU-minutes (those of commits f26bdc2 and 6109ced took 122.2 and 136.9 CPU-minutes). CI is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
