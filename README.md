@@ -201,6 +201,7 @@ Times as user CPU from `/usr/bin/time`, which counts every ngspice run that a co
 
 | run | CPU | wall | load beside it |
 |---|---|---|---|
+| `.ci/run` on a clean clone with an empty HOME, commit 988ce5a, 2026-12-22, 8 cores of the AMD EPYC | 152.7 min user and 2.1 min system | 22.8 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit c878168, 2026-12-22, 8 cores of the AMD EPYC | 151.3 min user and 2.1 min system | 22.5 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit 44be74c, 2026-12-21, 8 cores of the AMD EPYC | 113.8 min user and 1.6 min system | 16.9 min | none |
 | `.ci/run` on a clean clone with an empty HOME, commit f26bdc2, 2026-12-21, 8 cores of the AMD EPYC | 122.2 min user and 1.7 min system | 19.1 min | none |
@@ -237,4 +238,4 @@ The calibration bench is about two thirds of CI's CPU. Each 10 MHz clock cycle c
 
 `make model-threshold` took 740 s of user CPU and 8.1 minutes of wall time, two corners at a time (230 to 260 s a corner), on commit 83abeff, `make model-train` 901 s and 10.1 minutes (285 to 315 s a corner) on commit 2b83edd, and `make model-drift` 323 s and 3.1 minutes (70 to 74 s a corner for the model, 106 s for the tail bench) on commit f0b1a2b, all on 2026-12-21. Timed again alone from the images of those runs at tt, each noise-only run of the noise model took 17 to 18 s at the threshold's 5 ns step over 4 ms and 28 s at the train's 4 ns step over 5 ms, three of them a corner, and the 1,000 samples of the threshold 70 s.
 
-On the AMD machine the CI of commit c878168 took 22.5 minutes on 8 cores and 151.3 CPU-minutes, against 30 minutes and 150: the CPU budget is missed by 1.3 CPU-minutes, about 76 minutes of CI's 120 on 2 cores. The bypass bench and its planted fault, new in that commit, took about 1.3 CPU-minutes of it; the rest of the rise over the 134.1 CPU-minutes of the `.ci/run` of commit 56999e7 (2026-12-22, a clean clone with an empty HOME, 19.9 minutes) was not traced, and runs of one circuit have differed as much before (113.8 and 135.8 CPU-minutes for commits 44be74c and fc29b0a, which differ only in records). After that run the bypass row is judged at ss_cold alone, which leaves 4 of its 12 runs. The CI of commit 44be74c met both budgets, 16.9 minutes and 113.8 CPU-minutes (those of commits f26bdc2 and 6109ced took 122.2 and 136.9 CPU-minutes). CI is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
+On the AMD machine the CI of commit c878168 took 22.5 minutes on 8 cores and 151.3 CPU-minutes, against 30 minutes and 150: the CPU budget is missed by 1.3 CPU-minutes, about 76 minutes of CI's 120 on 2 cores. The bypass bench and its planted fault, new in that commit, took about 1.3 CPU-minutes of it; the rest of the rise over the 134.1 CPU-minutes of the `.ci/run` of commit 56999e7 (2026-12-22, a clean clone with an empty HOME, 19.9 minutes) was not traced, and runs of one circuit have differed as much before (113.8 and 135.8 CPU-minutes for commits 44be74c and fc29b0a, which differ only in records). After that run the bypass row is judged at ss_cold alone, which leaves 4 of its 12 runs; the CI of commit 988ce5a, which did so, took 152.7 CPU-minutes and 22.8 minutes, 2.7 over the budget. Side by side with the circuit of commit 56999e7 on 2026-12-22, four runs at a time, the benches that this change touched took as much CPU as before: the calibration bench at tt and ss_cold with two samples 431.6 s against 462.0 s, and startup_50pa at the three corners 653.5 s against 643.2 s (`signoff sim` of each, both checkouts at once); the tail bench at its three corners took 106.6 s, as in the record above, so the machine was not slower. Where the rest of CI's rise lies was not found. The CI of commit 44be74c met both budgets, 16.9 minutes and 113.8 CPU-minutes (those of commits f26bdc2 and 6109ced took 122.2 and 136.9 CPU-minutes). CI is still over the 100 CPU-minutes that the calibration bench must bring it to. The Intel machine of 2026-12-21 misses both, as said above. The budget of 60 s of CPU for a whole-channel 25 us transient is missed on the drawn front end: the first 25 us of the channel deck at tt, as signoff wrote it in the CI run of commit f31f381, took 143 s of CPU, and 60 s with the three blocks as schematics (2026-12-20, beside the three runs of `make slow-ramp`). The extracted capacitances make the matrix denser. The calibration bench has no single timing in CI, which runs its 60 samples among the other benches; under `make cpu`, four runs at a time, it took 25.9 minutes of wall time. The sum of the `make cpu` table, 153 CPU-minutes with every channel bench at three corners, is above CI's 136.9 because CI runs the channel bench at tt only and because `make crossed` ran beside most of it, which raises the CPU of each run.
