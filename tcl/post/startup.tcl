@@ -12,23 +12,7 @@ set gain [expr {[dict get $pulse amplitude] / [dict get $pulse electrons]}]
 set half [measure::value_at $times [dict get $wave half] 20e-6]
 set done [measure::crossing $times [dict get $wave done] $half 0 25e-6 rising]
 
-# s against vbl while each of the five decisions votes: its mean over the 0.7 us in which the synchroniser
-# samples hit, 4 to 10 clocks into the decision's 13, less its rest between done and the ramps. The
-# decisions end at done, 13 clocks apart.
-dict set wave offset [lmap s [dict get $wave xchannel.xchain.s] vbl [dict get $wave vbl] {expr {$s - $vbl}}]
-set rest [average $wave offset [expr {$done + 1e-6}] 25e-6]
-set settling 0
-for {set decision 0} {$decision < 5} {incr decision} {
-    set start [expr {$done - 6.5e-6 + 1.3e-6 * $decision}]
-    set mean [expr {[average $wave offset [expr {$start + 0.35e-6}] [expr {$start + 1.05e-6}]] - $rest}]
-    if {abs($mean) > abs($settling)} {
-        set settling $mean
-    }
-}
-
-# the filtered references against the string while the decisions vote: the largest distance of vbl from
-# vbl_raw and of vref from vref_raw over the same vote windows, the distance that a bypass left nearly
-# off by mismatch leaves to the filters. The bypass's drop under the discriminator's current is in it.
+# the largest distance of a filtered reference from its string node within a window
 proc lag {wave filtered raw from to} {
     set times [dict get $wave time]
     set largest 0
@@ -39,11 +23,26 @@ proc lag {wave filtered raw from to} {
     }
     return $largest
 }
+
+# while each of the five decisions votes, over the 0.7 us in which the synchroniser samples hit, 4 to 10
+# clocks into the decision's 13 (the decisions end at done, 13 clocks apart):
+# - s against vbl, its mean less its rest between done and the ramps;
+# - the filtered references against the string, the largest distance of vbl from vbl_raw and of vref
+#   from vref_raw, which a bypass left nearly off by mismatch leaves to the filters. The bypass's drop
+#   under the discriminator's current is in it.
+dict set wave offset [lmap s [dict get $wave xchannel.xchain.s] vbl [dict get $wave vbl] {expr {$s - $vbl}}]
+set rest [average $wave offset [expr {$done + 1e-6}] 25e-6]
+set settling 0
 set lags [dict create vbl 0 vref 0]
 for {set decision 0} {$decision < 5} {incr decision} {
-    set start [expr {$done - 6.5e-6 + 1.3e-6 * $decision}]
+    set from [expr {$done - 6.5e-6 + 1.3e-6 * $decision + 0.35e-6}]
+    set to [expr {$from + 0.7e-6}]
+    set mean [expr {[average $wave offset $from $to] - $rest}]
+    if {abs($mean) > abs($settling)} {
+        set settling $mean
+    }
     foreach {name filtered raw} {vbl vbl xchannel.xchain.xbias.vbl_raw vref xchannel.xchain.vref xchannel.xchain.xbias.vref_raw} {
-        set found [lag $wave $filtered $raw [expr {$start + 0.35e-6}] [expr {$start + 1.05e-6}]]
+        set found [lag $wave $filtered $raw $from $to]
         if {abs($found) > abs([dict get $lags $name])} {
             dict set lags $name $found
         }
